@@ -1,0 +1,34 @@
+# kernelbridge build targets
+
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
+COSIM_DIR := build/cosim
+SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
+
+.PHONY: cosim lint clean-cosim
+
+cosim: $(COSIM_DIR)/sar_cosim.so
+
+# vlnggen picks up ./src/verilator_shim.cpp before its installed copy, so we build from a patched
+# copy. The patch keeps the Verilator context alive after set-up (the stock shim frees it) and turns
+# on random initial values (seed 1, or the deck's sim_args), so flops that miss reset show up.
+# vlnggen names the library after the first .v argument, and with .sv sources it comes out as .so.
+$(COSIM_DIR)/sar_cosim.so: $(SAR_RTL) Makefile
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cp -r $(NGSPICE_SCRIPTS)/src $(COSIM_DIR)/src
+	sed -i \
+	  -e 's/const std::unique_ptr<VerilatedContext> contextp{\(new VerilatedContext\)}/VerilatedContext *const contextp{\1}/' \
+	  -e 's/new Vlng{contextp\.get()}/new Vlng{contextp}/' \
+	  -e '/new VerilatedContext}/a\    contextp->randReset(2);\n    contextp->randSeed(1);\n    contextp->commandArgs(pinfo->sim_argc, const_cast<const char **>(pinfo->sim_argv));' \
+	  $(COSIM_DIR)/src/verilator_shim.cpp
+	grep -q 'new Vlng{contextp}' $(COSIM_DIR)/src/verilator_shim.cpp
+	grep -q 'randReset(2)' $(COSIM_DIR)/src/verilator_shim.cpp
+	cd $(COSIM_DIR) && ngspice -n vlnggen -- --x-initial unique --top-module sar_cosim \
+	  $(addprefix $(CURDIR)/,$(SAR_RTL)) </dev/null
+	mv "$$(find $(COSIM_DIR) -maxdepth 1 -name '*.so' | head -n 1)" $@
+
+lint:
+	verilator --lint-only -Wall --top-module sar_cosim $(SAR_RTL)
+
+clean-cosim:
+	rm -rf $(COSIM_DIR)

@@ -1,0 +1,128 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+
+def tone(time, amplitude, frequency, phase=0.0):
+    return amplitude * np.sin(2 * math.pi * frequency * time + phase)
+
+
+def write_record(path, time, columns):
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(columns) + "\n")
+        for index, instant in enumerate(time):
+            values = " ".join(f"{columns[name][index]:.12e}" for name in columns)
+            handle.write(f"{instant:.12e} {values}\n")
+
+
+def test_thd_of_known_harmonics():
+    time = np.linspace(20e-6, 100e-6, 20001)
+    value = 0.8 + tone(time, 0.4, 100e3) + tone(time, 0.004, 300e3, 1.0) + tone(time, 0.0004, 200e3)
+    thd, fundamental = measure.thd_dbc(time, value, 100e3, 20e-6, 8)
+    expected = 20 * math.log10(math.hypot(0.004, 0.0004) / 0.4)
+    assert thd == pytest.approx(expected, abs=0.05)
+    assert fundamental == pytest.approx(0.4, rel=1e-3)
+
+
+def test_thd_halves_with_half_the_harmonic():
+    time = np.linspace(20e-6, 100e-6, 20001)
+    strong = measure.thd_dbc(time, tone(time, 0.4, 100e3) + tone(time, 0.004, 200e3), 100e3, 20e-6, 8)[0]
+    weak = measure.thd_dbc(time, tone(time, 0.4, 100e3) + tone(time, 0.002, 200e3), 100e3, 20e-6, 8)[0]
+    assert strong - weak == pytest.approx(6.02, abs=0.05)
+
+
+def test_thd_window_must_be_covered():
+    time = np.linspace(20e-6, 60e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_dbc(time, tone(time, 0.4, 100e3), 100e3, 20e-6, 8)
+
+
+def test_settle_time_picks_the_last_exit():
+    time = np.linspace(0, 24e-6, 24001)
+    value = np.full_like(time, 0.8)
+    value[(time > 5e-6) & (time < 13e-6)] = 0.9
+    value[(time > 13.5e-6) & (time < 13.7e-6)] = 0.805
+    done = (time > 13.2e-6).astype(float) * 1.8
+    settle, done_at = measure.settle_time(time, value, done, 1e-6, 4e-3)
+    assert settle == pytest.approx(12.7e-6, abs=2e-9)
+    assert done_at == pytest.approx(12.2e-6, abs=2e-9)
+
+
+def test_settle_time_waits_for_done():
+    time = np.linspace(0, 24e-6, 24001)
+    value = np.full_like(time, 0.8)
+    done = (time > 14e-6).astype(float) * 1.8
+    settle, _ = measure.settle_time(time, value, done, 1e-6, 4e-3)
+    assert settle == pytest.approx(13e-6, abs=2e-9)
+
+
+def test_settle_time_fails_without_done():
+    time = np.linspace(0, 24e-6, 2401)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.full_like(time, 0.8), np.zeros_like(time), 1e-6, 4e-3)
+
+
+def test_calibration_figures_keep_the_sign_out(tmp_path, capsys):
+    time = np.linspace(0, 24e-6, 2401)
+    for error in (+2.8e-3, -2.8e-3):
+        out = 0.8 + error + np.zeros_like(time)
+        done = (time > 13e-6) * 1.8
+        write_record(tmp_path / "calibration.dat", time,
+                     {"v(out)": out, "v(vref)": np.full_like(time, 0.8), "v(done)": done})
+        measure.run_calibration(str(tmp_path))
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["offset_mv"]) == pytest.approx(2.8 / 7.943, rel=1e-3)
+        assert float(printed["residual_lsb"]) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_function_gain_of_known_tone(tmp_path, capsys):
+    time = np.linspace(0, 40e-6, 8001)
+    inp = 0.2 + tone(time, 0.0252, 100e3)
+    inn = 0.2 - tone(time, 0.0252, 100e3)
+    out = 0.8 + tone(time, 0.4, 100e3)
+    write_record(tmp_path / "function.dat", time, {"v(out)": out, "v(inp)": inp, "v(inn)": inn})
+    measure.run_function(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(20 * math.log10(0.4 / 0.0504), abs=0.01)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.run_thd(str(tmp_path))
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "thd.dat"
+    path.write_text("time v(out)\n" + "0 0.8\n" * 10 + "1e-6 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.run_thd(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.linspace(0, 24e-6, 100)
+    write_record(tmp_path / "calibration.dat", time, {"v(out)": time, "v(vref)": time})
+    with pytest.raises(measure.MeasureError):
+        measure.run_calibration(str(tmp_path))
+
+
+def test_startup_settle_from_ramp_end(tmp_path, capsys):
+    time = np.linspace(0, 12e-6, 12001)
+    out = np.where(time < 3.5e-6, 1.5, 0.81)
+    write_record(tmp_path / "startup.dat", time, {"v(out)": out, "v(vref)": np.full_like(time, 0.8)})
+    measure.run_startup(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(2.5, abs=0.002)
+
+
+def test_startup_stuck_output_fails(tmp_path):
+    time = np.linspace(0, 12e-6, 1201)
+    write_record(tmp_path / "startup.dat", time,
+                 {"v(out)": np.full_like(time, 1.62), "v(vref)": np.full_like(time, 0.8)})
+    with pytest.raises(measure.MeasureError):
+        measure.run_startup(str(tmp_path))

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""Figures that the benches compute from waveforms that ngspice writes with wrdata."""
+import math
+import os
+import sys
+
+import numpy as np
+
+OUTPUT_LSB_MV = 5.6
+GAIN = 7.943
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no time column in the header")
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        columns[name] = header.index(name)
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})")
+    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 16:
+        raise MeasureError(f"{path}: too few or ragged rows")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return data[:, 0], {name: data[:, index] for name, index in columns.items()}
+
+
+def harmonics(time, value, frequency, start, periods, count=9):
+    """Amplitudes of harmonics 1..count over a whole number of periods from start."""
+    stop = start + periods / frequency
+    if time[0] > start + 1e-12 or time[-1] < stop - 1e-12:
+        raise MeasureError("the record does not cover the analysis window")
+    points = 256 * periods
+    grid = start + np.arange(points) * (stop - start) / points
+    samples = np.interp(grid, time, value)
+    samples = samples - samples.mean()
+    phase = 2 * math.pi * frequency * (grid - start)
+    amplitudes = []
+    for order in range(1, count + 1):
+        cosine = 2 * np.mean(samples * np.cos(order * phase))
+        sine = 2 * np.mean(samples * np.sin(order * phase))
+        amplitudes.append(math.hypot(cosine, sine))
+    return amplitudes
+
+
+def thd_dbc(time, value, frequency, start, periods):
+    amplitudes = harmonics(time, value, frequency, start, periods)
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    distortion = sum(amplitude ** 2 for amplitude in amplitudes[1:])
+    return 10 * math.log10(max(distortion, 1e-30) / amplitudes[0] ** 2), amplitudes[0]
+
+
+def settle_time(time, value, done, start, band):
+    """Time from start to the last exit from final +- band, with done high from then on."""
+    last_out = last_exit(time, value, band)
+    high = done > 0.5
+    if not high[-1]:
+        raise MeasureError("done is low at the end of the record")
+    low = np.nonzero(~high)[0]
+    done_rise = time[low[-1] + 1] if len(low) else time[0]
+    return max(last_out, done_rise) - start, done_rise - start
+
+
+def last_exit(time, value, band):
+    """Last time the record lies outside its final value +- band."""
+    outside = np.abs(value - value[-1]) > band
+    return time[outside][-1] if outside.any() else time[0]
+
+
+def run_startup(folder):
+    time, columns = read_wrdata(os.path.join(folder, "startup.dat"), ["v(out)", "v(vref)"])
+    if abs(columns["v(out)"][-1] - columns["v(vref)"][-1]) > 0.3:
+        raise MeasureError("OUT ends far from VREF: no working operating point")
+    print(f"settle_us = {max(last_exit(time, columns['v(out)'], 4e-3) - 1e-6, 0.0) * 1e6:.4f}")
+
+
+def run_thd(folder):
+    time, columns = read_wrdata(os.path.join(folder, "thd.dat"), ["v(out)"])
+    thd, fundamental = thd_dbc(time, columns["v(out)"], 100e3, 20e-6, 8)
+    print(f"thd_dbc = {thd:.3f}")
+    print(f"out_vpp = {2 * fundamental:.4f}")
+
+
+def run_calibration(folder):
+    names = ["v(out)", "v(vref)", "v(done)"]
+    time, columns = read_wrdata(os.path.join(folder, "calibration.dat"), names)
+    error = columns["v(out)"] - columns["v(vref)"]
+    settle, done_at = settle_time(time, columns["v(out)"], columns["v(done)"], 1e-6, 4e-3)
+    print(f"offset_mv = {abs(error[-1]) * 1e3 / GAIN:.4f}")
+    print(f"residual_lsb = {abs(error[-1]) * 1e3 / OUTPUT_LSB_MV:.4f}")
+    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"done_us = {done_at * 1e6:.4f}")
+
+
+def run_function(folder):
+    names = ["v(out)", "v(inp)", "v(inn)"]
+    time, columns = read_wrdata(os.path.join(folder, "function.dat"), names)
+    output = harmonics(time, columns["v(out)"], 100e3, 20e-6, 2, count=1)[0]
+    source = harmonics(time, columns["v(inp)"] - columns["v(inn)"], 100e3, 20e-6, 2, count=1)[0]
+    if source <= 0:
+        raise MeasureError("no input tone")
+    print(f"gain_db = {20 * math.log10(output / source):.4f}")
+    print(f"out_vpp = {2 * output:.4f}")
+
+
+def main(argv):
+    runners = {"startup": run_startup, "thd": run_thd, "calibration": run_calibration, "function": run_function}
+    if len(argv) != 2 or argv[1] not in runners:
+        print(f"usage: measure.py {{{'|'.join(runners)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        runners[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
