@@ -13,19 +13,6 @@ meas tran vref_pre find v(vref) at=0.9u
 let pretrim = abs(out_pre - vref_pre)*1000/7.943
 echo "pretrim_mv = $&pretrim"
 
-* trim code read from the pins at the end
-let vhalf = v(vdd)[0]/2
-let code = 0
-let weight = 1
-foreach pin trim0 trim1 trim2 trim3 trim4 trim5
-  meas tran level find v($pin) at=24u
-  if level > vhalf
-    let code = code + weight
-  end
-  let weight = weight*2
-end
-echo "code = $&code"
-
 * supply current after calibration, IBIAS included
 meas tran idd_avg avg i(vdd) from=20u to=24u
 let idd = -idd_avg*1000
@@ -33,6 +20,6 @@ echo "idd_ma = $&idd"
 
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.dat v(out) v(vref) v(done)
+wrdata calibration.dat v(out) v(vref) v(done) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end

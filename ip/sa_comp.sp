@@ -1,12 +1,18 @@
 * sa_comp: StrongARM latch with an SR latch holding Q
 .subckt sa_comp INP INM CLK Q VDD VSS
 
+* identical RC on both inputs, so the pair's kickback lands alike on each side
+XRFP INP GP VSS sky130_fd_pr__res_high_po w=1 l=60 $ 20 kOhm, tau 20 ns against 500 ns of settling
+XRFM INM GM VSS sky130_fd_pr__res_high_po w=1 l=60 $ matches XRFP
+XCFP GP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, four times the pair's gate
+XCFM GM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCFP
+
 * tail and input pair
 XMN0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ fast turn-on, never limits
-XMN1A DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ 32 um2 a side for 0.9 mV offset
-XMN1B DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ matches XMN1A
-XMN2A DN INM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ matches XMN1A
-XMN2B DN INM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ matches XMN1A
+XMN1A DP GP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ 32 um2 a side for 0.9 mV offset
+XMN1B DP GP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ matches XMN1A
+XMN2A DN GM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ matches XMN1A
+XMN2B DN GM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ matches XMN1A
 
 * regenerative pair
 XMN3 XP XN DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 1 um2, offset divided by pair gain

@@ -21,6 +21,10 @@ def write_record(path, time, columns):
             handle.write(f"{instant:.12e} {values}\n")
 
 
+def trim_pins(time, code, vdd=1.8):
+    return {f"v(trim{bit})": np.full_like(time, vdd if code >> bit & 1 else 0.0) for bit in range(6)}
+
+
 def test_thd_of_known_harmonics():
     time = np.linspace(20e-6, 100e-6, 20001)
     value = 0.8 + tone(time, 0.4, 100e3) + tone(time, 0.004, 300e3, 1.0) + tone(time, 0.0004, 200e3)
@@ -73,12 +77,31 @@ def test_calibration_figures_keep_the_sign_out(tmp_path, capsys):
     for error in (+2.8e-3, -2.8e-3):
         out = 0.8 + error + np.zeros_like(time)
         done = (time > 13e-6) * 1.8
-        write_record(tmp_path / "calibration.dat", time,
-                     {"v(out)": out, "v(vref)": np.full_like(time, 0.8), "v(done)": done})
+        columns = {"v(out)": out, "v(vref)": np.full_like(time, 0.8), "v(done)": done,
+                   "v(vdd)": np.full_like(time, 1.62)}
+        columns.update(trim_pins(time, 0b101001, 1.62))
+        write_record(tmp_path / "calibration.dat", time, columns)
         measure.run_calibration(str(tmp_path))
         printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(printed["offset_mv"]) == pytest.approx(2.8 / 7.943, rel=1e-3)
         assert float(printed["residual_lsb"]) == pytest.approx(0.5, rel=1e-3)
+        assert printed["code"] == "41"
+
+
+def test_trim_code_reads_bit_order():
+    time = np.linspace(0, 1e-6, 20)
+    for code in (1, 32, 30):
+        columns = trim_pins(time, code)
+        columns["v(vdd)"] = np.full_like(time, 1.8)
+        assert measure.trim_code(columns) == code
+
+
+def test_trim_code_needs_a_supply():
+    time = np.linspace(0, 1e-6, 20)
+    columns = trim_pins(time, 5)
+    columns["v(vdd)"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_code(columns)
 
 
 def test_function_gain_of_known_tone(tmp_path, capsys):
@@ -86,7 +109,9 @@ def test_function_gain_of_known_tone(tmp_path, capsys):
     inp = 0.2 + tone(time, 0.0252, 100e3)
     inn = 0.2 - tone(time, 0.0252, 100e3)
     out = 0.8 + tone(time, 0.4, 100e3)
-    write_record(tmp_path / "function.dat", time, {"v(out)": out, "v(inp)": inp, "v(inn)": inn})
+    columns = {"v(out)": out, "v(inp)": inp, "v(inn)": inn, "v(vdd)": np.full_like(time, 1.8)}
+    columns.update(trim_pins(time, 32))
+    write_record(tmp_path / "function.dat", time, columns)
     measure.run_function(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_db"]) == pytest.approx(20 * math.log10(0.4 / 0.0504), abs=0.01)

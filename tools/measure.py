@@ -82,6 +82,17 @@ def last_exit(time, value, band):
     return time[outside][-1] if outside.any() else time[0]
 
 
+TRIM_PINS = [f"v(trim{bit})" for bit in range(6)]
+
+
+def trim_code(columns):
+    """Trim code read from the six pins at the end of the record."""
+    half = columns["v(vdd)"][-1] / 2
+    if half < 0.5:
+        raise MeasureError("no supply at the end of the record")
+    return sum(1 << bit for bit, pin in enumerate(TRIM_PINS) if columns[pin][-1] > half)
+
+
 def run_startup(folder):
     time, columns = read_wrdata(os.path.join(folder, "startup.dat"), ["v(out)", "v(vref)"])
     if abs(columns["v(out)"][-1] - columns["v(vref)"][-1]) > 0.3:
@@ -97,7 +108,7 @@ def run_thd(folder):
 
 
 def run_calibration(folder):
-    names = ["v(out)", "v(vref)", "v(done)"]
+    names = ["v(out)", "v(vref)", "v(done)", "v(vdd)"] + TRIM_PINS
     time, columns = read_wrdata(os.path.join(folder, "calibration.dat"), names)
     error = columns["v(out)"] - columns["v(vref)"]
     settle, done_at = settle_time(time, columns["v(out)"], columns["v(done)"], 1e-6, 4e-3)
@@ -105,10 +116,11 @@ def run_calibration(folder):
     print(f"residual_lsb = {abs(error[-1]) * 1e3 / OUTPUT_LSB_MV:.4f}")
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"done_us = {done_at * 1e6:.4f}")
+    print(f"code = {trim_code(columns)}")
 
 
 def run_function(folder):
-    names = ["v(out)", "v(inp)", "v(inn)"]
+    names = ["v(out)", "v(inp)", "v(inn)", "v(vdd)"] + TRIM_PINS
     time, columns = read_wrdata(os.path.join(folder, "function.dat"), names)
     output = harmonics(time, columns["v(out)"], 100e3, 20e-6, 2, count=1)[0]
     source = harmonics(time, columns["v(inp)"] - columns["v(inn)"], 100e3, 20e-6, 2, count=1)[0]
@@ -116,6 +128,7 @@ def run_function(folder):
         raise MeasureError("no input tone")
     print(f"gain_db = {20 * math.log10(output / source):.4f}")
     print(f"out_vpp = {2 * output:.4f}")
+    print(f"code = {trim_code(columns)}")
 
 
 def main(argv):
