@@ -80,7 +80,6 @@ XM1B d g VR1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 XM3 VDD d e VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ level shift keeps XM1A out of triode
 XN3 e nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XNB, 5 uA
 XM2 VR1 e VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ shunt, 10 to 60 uA
-XCD d VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF dominant pole, 0.03 pF rings
 
 * standing current into VR1, 25 uA
 XPS1 aS1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XPI1, 25 uA standing into VR1
@@ -93,6 +92,13 @@ XPS4 aS4 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 XCS4 VR1 IBIAS aS4 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XCI1
 XPS5 aS5 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XPS1
 XCS5 VR1 IBIAS aS5 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XCI1
+
+* The load capacitor is the follower's dominant pole. With the pole on d instead, VR1 looked
+* inductive and Y3's followers rang with it at 60 to 240 MHz.
+XCV1 VR1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.25 pF, four make 5 pF, 36 ohm at 10 MHz
+XCV2 VR1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
+XCV3 VR1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
+XCV4 VR1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
 
 Cw_vr1 VR1 VSS 5f
 Cw_pb pb VSS 3f
