@@ -4,7 +4,29 @@ NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice
 COSIM_DIR := build/cosim
 SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
 
-.PHONY: cosim lint clean-cosim
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: setup demo test unit lint signoff cosim clean-cosim
+
+# Python packages that tools/measure.py and the tests import, then the SAR library
+setup: cosim
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+# calibration, then the 100 kHz tone, whole circuit at tt
+demo: setup
+	signoff sim signoff/kernelbridge.toml function --corner tt
+
+test: setup unit lint signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, then the open items
+signoff: setup
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
 
 cosim: $(COSIM_DIR)/sar_cosim.so
 

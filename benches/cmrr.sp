@@ -21,7 +21,8 @@ CL out 0 2p
 set num_threads=1
 save v(out)
 ac lin 1 10k 10k
-let adm = mag(v(out))
+let result = mag(v(out))
+set adm = "$&result"
 
 * same draw, both inputs in phase at 1 V
 alter @vinp[acmag] = 1
@@ -30,8 +31,8 @@ alter @vinn[acphase] = 0
 ac lin 1 10k 10k
 let acm = mag(v(out))
 
-let cmrr = 20*log10(ac1.adm[0]/acm[0])
-let gdm = 20*log10(ac1.adm[0])
+let cmrr = 20*log10($adm/acm)
+let gdm = 20*log10($adm)
 echo "cmrr_db = $&cmrr"
 echo "gain_dm_db = $&gdm"
 .endc

@@ -5,11 +5,11 @@
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(inp) v(inn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(vdd) v(out) v(vref) v(inp) v(inn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 10n 40u
 
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(out) v(inp) v(inn) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+wrdata function.dat v(out) v(vref) v(inp) v(inn) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end

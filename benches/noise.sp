@@ -19,21 +19,18 @@ VHI hi 0 {vdd}
 XAMP inp inn vref ibias out lo hi lo lo lo lo lo lo hi vdd 0 kb_amp
 CL out 0 2p
 
-* a lone rgain to read R1's thermal noise across a short on VR1
-XRCHK rx 0 rz ro 0 rgain
-VRZ rz 0 0
-VRO ro 0 0
-
 .control
 set num_threads=1
-noise v(out) vd dec 10 10k 1meg
-meas noise vn_in find inoise_spectrum at=100k
-let vn_nv = vn_in*1e9
-echo "vn_nv = $&vn_nv"
+noise v(out) vd lin 1 100k 100k 1
+setplot noise1
+let vn = inoise_spectrum*1e9
+let gain = onoise_spectrum/inoise_spectrum
 
-noise v(rx) vrz dec 10 10k 1meg
-meas noise vr1 find onoise_spectrum at=100k
-let r1_nv = vr1*1e9
-echo "r1_noise_nv = $&r1_nv"
+* R1's two units, referred to the input; 4kTR of 2 kOhm is 5.75 nV/rtHz at 27 C
+let r1_out = sqrt(onoise_r.xamp.xr.xr1a.rbody^2 + onoise_r.xamp.xr.xr1a.rhead^2 + onoise_r.xamp.xr.xr1b.rbody^2 + onoise_r.xamp.xr.xr1b.rhead^2)
+let r1 = r1_out/gain*1e9
+echo "vn_nv = $&vn"
+echo "r1_noise_nv = $&r1"
+echo "noise_gain = $&gain"
 .endc
 .end

@@ -23,7 +23,7 @@ CL out 0 2p
 .control
 set num_threads=1
 save v(out)
-tran 5n 100u 20u 5n
+tran 5n 101u 19u 5n
 
 set wr_singlescale
 set wr_vecnames

@@ -109,12 +109,16 @@ def test_function_gain_of_known_tone(tmp_path, capsys):
     inp = 0.2 + tone(time, 0.0252, 100e3)
     inn = 0.2 - tone(time, 0.0252, 100e3)
     out = 0.8 + tone(time, 0.4, 100e3)
-    columns = {"v(out)": out, "v(inp)": inp, "v(inn)": inn, "v(vdd)": np.full_like(time, 1.8)}
+    out = np.where(time < 16e-6, 0.8 - 3.2e-3, out)
+    columns = {"v(out)": out, "v(vref)": np.full_like(time, 0.8), "v(inp)": inp, "v(inn)": inn,
+               "v(vdd)": np.full_like(time, 1.8)}
     columns.update(trim_pins(time, 32))
     write_record(tmp_path / "function.dat", time, columns)
     measure.run_function(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_db"]) == pytest.approx(20 * math.log10(0.4 / 0.0504), abs=0.01)
+    assert float(printed["offset_mv"]) == pytest.approx(3.2 / 7.943, rel=1e-3)
+    assert printed["code"] == "32"
 
 
 def test_missing_record_fails(tmp_path):

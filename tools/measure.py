@@ -120,8 +120,12 @@ def run_calibration(folder):
 
 
 def run_function(folder):
-    names = ["v(out)", "v(inp)", "v(inn)", "v(vdd)"] + TRIM_PINS
+    names = ["v(out)", "v(vref)", "v(inp)", "v(inn)", "v(vdd)"] + TRIM_PINS
     time, columns = read_wrdata(os.path.join(folder, "function.dat"), names)
+    before_tone = np.searchsorted(time, 15.9e-6)
+    if before_tone >= len(time):
+        raise MeasureError("the record ends before the tone")
+    residual = columns["v(out)"][before_tone] - columns["v(vref)"][before_tone]
     output = harmonics(time, columns["v(out)"], 100e3, 20e-6, 2, count=1)[0]
     source = harmonics(time, columns["v(inp)"] - columns["v(inn)"], 100e3, 20e-6, 2, count=1)[0]
     if source <= 0:
@@ -129,6 +133,7 @@ def run_function(folder):
     print(f"gain_db = {20 * math.log10(output / source):.4f}")
     print(f"out_vpp = {2 * output:.4f}")
     print(f"code = {trim_code(columns)}")
+    print(f"offset_mv = {abs(residual) * 1e3 / GAIN:.4f}")
 
 
 def main(argv):
