@@ -155,3 +155,15 @@ def test_startup_stuck_output_fails(tmp_path):
                  {"v(out)": np.full_like(time, 1.62), "v(vref)": np.full_like(time, 0.8)})
     with pytest.raises(measure.MeasureError):
         measure.run_startup(str(tmp_path))
+
+
+def test_results_table_picks_the_worst_side():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+    import results_table
+
+    for values in ([("tt", 17.9, "s"), ("ff_hot", 17.5, "s"), ("ss_cold", 18.2, "s")],
+                   [("ss_cold", 18.2, "s"), ("ff_hot", 17.5, "s"), ("tt", 17.9, "s")]):
+        assert results_table.worst(values, (17.7, 18.3))[0] == "ff_hot"
+    for values in ([("a", -60.0, "s"), ("b", -52.0, "s")], [("b", -52.0, "s"), ("a", -60.0, "s")]):
+        assert results_table.worst(values, (None, -55.0))[0] == "b"
+    assert results_table.bounds(">= 17.7 and <= 18.3") == (17.7, 18.3)

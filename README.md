@@ -1,0 +1,107 @@
+# kernelbridge
+
+kernelbridge is a self-calibrating instrumentation amplifier IP on SKY130 for low-side shunt
+current sensing in a motor-drive controller. It has 18 dB of fixed gain, at least 10 MHz of
+bandwidth and a 0.8 Vpp output centred on a 0.8 V reference, and it trims its own offset every
+time it is enabled. The core is a differential difference current conveyor (DDCC) whose PMOS input
+pairs are adaptively biased by folded flipped-voltage-follower level shifters, so the pairs'
+differential current stays linear in the input. The gain is R2/R1 of matched res_high_po units.
+A 6-bit current-steering DAC into the output stage's virtual ground removes the offset, and a
+StrongARM comparator with a SystemVerilog SAR finds the code at power-up.
+
+Every analog block is a hand-written transistor netlist on the kit's devices. The SAR runs inside
+ngspice through d_cosim and Verilator, so the calibration rows are simulated on the whole circuit.
+
+## Block diagram
+
+```
+            +--------+ YN -> Y1  +---------+ OUTP  +----------+  X   R1
+INP --100R--| cal_sw |---------->| ddcc_in |------>| ddcc_out |---+--/\/\--+-- VR1 (bias)
+INN --100R--|  (TG)  |---------->|         |------>| class-AB |   |        |
+            +--------+ YP -> Y2  | Y3   X  | OUTN  |  X    Z  |   |        |
+                ^ CAL            +---------+       +----------+   |        |
+                |                   ^   ^             | Z         |        |
+                |              VR1 -+   +-------------|-----------+        |
+                |                                     v                    |
+                |        TRIM, HALF  +----------+   Z (virtual ground)     |
+                +------------------->| trim_dac |-->+---R2 || Cf---+       |
+                |                    +----------+   |              |       |
+CLK, EN -->+-----------+                            +->|miller_buf|+--> OUT (2 pF)
+           |  sar_cal  |<-- Q -- [ sa_comp: OUT against VREF ] <--+
+           | (d_cosim) |--> DONE, TRIM0..TRIM5
+           +-----------+
+IBIAS --> bias --> one current line a block, and VR1 = 0.42 V
+```
+
+Pair B holds V(X) at V(Y3) + V(Y1) - V(Y2). Y3 senses R1's far end, so the current in R1 is
+(V(Y1) - V(Y2))/R1 wherever VR1 sits. ddcc_out copies the X current into Z, which miller_buf holds
+at VREF, so OUT = VREF + (R2/R1)(INP - INN) - R2 I_trim.
+
+## Results
+
+Figures from `signoff run signoff/kernelbridge.toml` on the schematic, typical corner and worst
+of the four corners. A place without "sample" is the nominal netlist; "sample N" is the mismatch
+draw of seed N. The table is printed by `python3 tools/results_table.py
+build/signoff/kernelbridge/spec/values.csv` and pasted here.
+
+RESULTS_TABLE
+
+What is not met yet, and every part not built yet, is listed with its reason in
+`signoff/pending`, which CI prints.
+
+## Getting started
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
+judges every row of the specification, and only a run that ends in SIGNOFF PASS is signed off.
+It also needs ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys and the sky130A kit at
+`$PDK_ROOT`.
+
+```
+make demo    # builds the SAR library, calibrates, then amplifies a 100 kHz tone at tt
+make test    # unit tests, SAR lint, then signoff run on every configuration in signoff/
+```
+
+`make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
+referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| INP, INN | in | shunt sense inputs, 0 to 0.4 V common mode |
+| VREF | in | 0.8 V reference; drives gates, the DAC reference and the comparator only |
+| IBIAS | in | 10 uA bias current, sunk from the pin |
+| CLK | in | 1 MHz clock for the calibration |
+| EN | in | high starts a calibration, low resets the SAR asynchronously |
+| OUT | out | 0.4 to 1.2 V into 2 pF, centred on VREF |
+| DONE | out | high once the trim code is frozen |
+| TRIM0..TRIM5 | out | the trim code, offset binary (100000 is no trim) |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+EN must be held low until VDD has been within its range for 5 us. EN low is the only reset of the
+SAR, and there is no power-on reset, so EN must never be tied to VDD.
+
+## Calibration
+
+EN is synchronised by two flops. CAL then rises: the transmission gates open INP from the
+conveyor, short its inputs to INN, set the DAC to 100000 and turn on HALF, which subtracts half an
+LSB of trim. After three settling cycles, six trials run MSB first. A trial bit is set on a rising
+CLK edge, the comparator decides while CLK is low, and the bit is kept on the next rise if OUT is
+still above VREF. Because HALF shifts every trial by half an LSB, the truncating search ends on
+the nearest code. DONE then rises, CAL and HALF fall, and the code stays frozen until EN falls.
+The whole sequence takes 11.5 us from EN.
+
+One output LSB is 5.6 mV, or 0.7 mV referred to the input, and the span is about +-22 mV referred
+to the input.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `ip/` | one subcircuit a file: `bias`, `ddcc_in`, `ddcc_out`, `rgain`, `miller_buf`, `trim_dac`, `sa_comp`, `cal_sw`, and the parent `kernelbridge.sp` |
+| `rtl/` | `sar_cal.sv` and its d_cosim wrapper `sar_cosim.sv` |
+| `benches/` | ngspice decks, one a figure group |
+| `tools/` | `measure.py` (THD, settling, trim code from waveforms) and `results_table.py` |
+| `signoff/` | `kernelbridge.toml`, the locked limits and `pending` |
+| `doc/` | `design_review.rst` and `design_notes.rst` |
+| `tests/` | tests of the measurement code |
