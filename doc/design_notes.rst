@@ -42,11 +42,73 @@ The THD record started after its analysis window
 ``thd`` saved from 20 us and analysed from 20 us, and the first saved point fell just after the
 window's start. The record now starts at 19 us.
 
+VR1 rang with Y3's followers
+----------------------------
+
+With the first conveyor core, the amplifier alone (``kb_amp``, nominal netlist) broke into a
+60 to 240 MHz oscillation at ss_cold after a 5 mV input step, with VR1 and X swinging by 0.1 V
+and more. The whole-circuit benches at ss_cold slowed from half a minute to over ten. The VR1
+follower in ``bias`` had its dominant pole on its internal node, so its output looked inductive
+(185 ohm at 10 MHz and rising), and the gates of the Y3 shifter and pair rang against it. Either
+2 pF on X or 5 pF on VR1 stopped it. We moved the follower's compensation to its output: the 0.3
+pF on the internal node is gone and 5 pF of MIM sits on VR1, which is now the dominant pole. VR1's
+impedance at 10 MHz fell from 227 to 36 ohm at tt, its step for the full R1 current stays at 0.9
+mV, and the step test no longer rings at any of the four corners.
+
+The shifter loops were nearly unstable
+--------------------------------------
+
+The flipped-voltage-follower shifters in ``ddcc_in`` had about 11 degrees of phase margin near
+245 MHz. Larger pair units made them oscillate at 75 MHz with 0.4 V peak to peak on the pair
+sources. ``loop_ddcc`` breaks only the X loop in AC, so it did not show this, and a transient of
+the amplifier found it. Each shifter now has 0.1 pF from its loop node to its output, which
+gives 70 to 95 degrees.
+
+The gain fell 5 percent at vcm = 0
+----------------------------------
+
+``ddcc_gm`` at tt gave a follow error of 4.9 % at vcm = 0 against 0.6 % at 0.4 V. The fold nodes
+sat at 0.28 V, but the gate-tied cascodes of pair A put their sources only about 0.3 V above the
+input, so at vcm = 0 the cascodes went into triode, and the pairs after them. The fold nodes now
+sit at 0.14 V (0.115 V at ss_cold), with wide NMOS units for a low saturation voltage and wide
+pair cascodes for a low VSG. The follow error is now 0.215 % at vcm = 0 and 0.211 % at 0.4 V.
+
+THD of -49 dBc came from the Z copy
+-----------------------------------
+
+A DC sweep of the conveyor loop showed that the follow path alone gave -56 to -59 dBc, while the
+Z current gave -49 dBc, almost all second harmonic. The X-side NMOS cascode went into triode with
+X low, and the L = 0.5 cascodes had so little gain that the PMOS and NMOS halves of the class-AB
+copy copied with different ratios (0.993 and 1.005), since X sits at 0.42 V and Z at 0.8 V. The
+handover between the halves turned that into HD2. Cascodes of L = 1, output units of L = 1 and
+new cascode bias brought ``thd`` at tt to -65.8 dBc (vcm 0) and -66.0 dBc (vcm 0.4).
+
+Pair mismatch spread the gain by 0.6 dB
+---------------------------------------
+
+``cmrr`` over 16 seeds at tt gave differential gains from 17.65 to 18.28 dB, because the gain
+rests on the gm of pair A matching pair B. Source degeneration of every pair and follower unit
+(7.4 kOhm of res_high_po, gm R near 0.6) and units of twice the area brought the spread to 17.73
+to 18.21 dB and the worst CMRR from 52 to 66.8 dB. Degeneration lowers the pairs' gm, so the
+fold sinks' noise is referred higher (next note).
+
+Compensation on X peaked the gain
+---------------------------------
+
+The Z copy also copies the current into the X-loop compensation capacitors, so capacitance on X
+puts a zero into the Z current at 1/(2 pi R1 C). Large capacitors gave up to 3 dB of peaking, and
+with degeneration they cut the follower's bandwidth to 6 MHz. They were sized against the whole
+amplifier's AC response: 0.01 dB of peaking and 26 MHz at tt.
+
 Input noise is four times the budget
 ------------------------------------
 
-``noise`` at tt (schematic) gives 87.8 nV/rtHz against the stretch row's 25. R1 itself shows its
+With the first conveyor core, ``noise`` at tt (schematic) gave 87.8 nV/rtHz against the
+stretch row's 25. R1 itself shows its
 4kTR (5.81 nV/rtHz against 5.75 for 2 kOhm), so the resistor model is not silent. The per-device
 contributions from the same ``.noise`` run put about 84 nV/rtHz in ``ddcc_in``, and 60 of that in
 the twelve fold sinks of the four level shifters (about 17 nV/rtHz each). Their noise current flows
-straight into the shifter outputs, which set the pair sources. It stands in ``signoff/pending``.
+straight into the shifter outputs, which set the pair sources. Degeneration of the pairs (previous
+notes) raised the figure to 116 nV/rtHz, because it lowers the gm that refers the sinks' noise to
+the input, and without it the reworked core gave 75 nV/rtHz. The fold sinks, mostly their flicker
+noise at 100 kHz, still dominate. The row stands in ``signoff/pending``.

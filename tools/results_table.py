@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
-"""Markdown results table for the README from a sign-off run's values.csv."""
+"""Markdown results table for the README from a sign-off run's report.json and values.csv."""
 import csv
+import glob
+import math
+import os
+import re
 import sys
 
 LIMITS = "signoff/kernelbridge.limits.toml"
@@ -20,8 +24,22 @@ def rows_of(path):
             bounds.append(f">= {spec['min']}")
         if "max" in spec:
             bounds.append(f"<= {spec['max']}")
-        rows[spec["name"]] = (" and ".join(bounds), spec.get("unit", ""), spec.get("stretch", False))
+        rows[spec["name"]] = (" and ".join(bounds), spec.get("unit", ""), spec.get("stretch", False),
+                              spec["figure"])
     return rows
+
+
+def from_logs(folder, figure):
+    """Values of BENCH.NAME from each run's log, where the run left no row value."""
+    bench, name = figure.split(".", 1)
+    values = []
+    for log in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "run.log"))):
+        where = os.path.basename(os.path.dirname(log)).replace("_vcm_", " vcm=").replace("_temp_", " temp=")
+        with open(log) as handle:
+            found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$", handle.read(), re.M)
+        if found:
+            values.append((where, float(found[-1]), "schematic"))
+    return values
 
 
 def worst(values, limits):
@@ -49,12 +67,16 @@ def bounds(text):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: results_table.py build/signoff/kernelbridge/spec/values.csv", file=sys.stderr)
+        print("usage: results_table.py build/signoff/kernelbridge", file=sys.stderr)
         return 2
+    import json
+
+    with open(os.path.join(argv[1], "report.json")) as handle:
+        report = {item["name"]: item for item in json.load(handle)["checks"]["spec"]["items"]}
     rows = rows_of(LIMITS)
     rows.update(rows_of(OWN))
     measured = {}
-    with open(argv[1]) as handle:
+    with open(os.path.join(argv[1], "spec", "values.csv")) as handle:
         for record in csv.DictReader(handle):
             try:
                 value = float(record["value"])
@@ -63,17 +85,23 @@ def main(argv):
             measured.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
     print("| row | limit | tt | worst | where | view |")
     print("|---|---|---|---|---|---|")
-    for name, (limit, unit, stretch) in rows.items():
+    for name, (limit, unit, stretch, figure) in rows.items():
         label = f"{name} (stretch)" if stretch else name
-        if name not in measured:
-            print(f"| {label} | {limit} {unit} | not run | | | |")
+        values = measured.get(name) or from_logs(argv[1], figure)
+        if not values:
+            text = report[name]["text"].split(";")[0] if name in report else "not run"
+            print(f"| {label} | {limit} {unit} | {text} | | | |")
             continue
-        values = measured[name]
+        if name in report and report[name]["status"] != "pass" and name not in measured:
+            missing = report[name]["text"].split(",")[0]
+            values = values + [(missing, float("nan"), "schematic")]
         typical = [value for where, value, _ in values if where.startswith("tt")]
-        typical_text = f"{min(typical):.4g} to {max(typical):.4g}" if len(set(typical)) > 1 else (
-            f"{typical[0]:.4g}" if typical else "")
-        where, value, view = worst(values, bounds(limit))
-        print(f"| {label} | {limit} {unit} | {typical_text} | {value:.4g} | {where} | {view} |")
+        spread = sorted({f"{min(typical):.4g}", f"{max(typical):.4g}"}, key=float) if typical else []
+        typical_text = " to ".join(spread)
+        gaps = [item for item in values if math.isnan(item[1])]
+        where, value, view = gaps[0] if gaps else worst(values, bounds(limit))
+        shown = "none" if math.isnan(value) else f"{value:.4g}"
+        print(f"| {label} | {limit} {unit} | {typical_text} | {shown} | {where} | {view} |")
     return 0
 
 
