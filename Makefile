@@ -5,7 +5,7 @@ COSIM_DIR := build/cosim
 SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
 
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup demo test unit lint signoff cosim clean-cosim
 
