@@ -52,8 +52,9 @@ follower in ``bias`` had its dominant pole on its internal node, so its output l
 (185 ohm at 10 MHz and rising), and the gates of the Y3 shifter and pair rang against it. Either
 2 pF on X or 5 pF on VR1 stopped it. We moved the follower's compensation to its output: the 0.3
 pF on the internal node is gone and 5 pF of MIM sits on VR1, which is now the dominant pole. VR1's
-impedance at 10 MHz fell from 227 to 36 ohm at tt, its step for the full R1 current stays at 0.9
-mV, and the step test no longer rings at any of the four corners.
+impedance at 10 MHz fell from 227 to 36 ohm at tt, and its step for the full R1 current stays at
+0.9 mV. The same input step is now the ``step`` bench, whose ``step_ring`` row holds the ringing
+left 0.9 us after the step below 1 mV at every corner.
 
 The shifter loops were nearly unstable
 --------------------------------------

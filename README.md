@@ -79,6 +79,7 @@ shows the sign-off's message instead.
 | z_copy_stress (stretch) | <= 0.3 % | 0.4422 | 2.19 | ss_hot | schematic |
 | pair_match | <= 0.3 % | 0.2112 to 0.2147 | 14.89 | ff_hot vcm=0.0 | schematic |
 | cal_residual | <= 1.0 LSB | 0.0144 to 0.6197 | 0.645 | ss_cold sample 1 | schematic |
+| step_ring | <= 1 mV | 0 | 0 | tt | schematic |
 | vr1_step | <= 10 mV | 0.8985 | 18.37 | ss_hot | schematic |
 | comparator_decisions | <= 0  | 0 | 0 | tt | schematic |
 | dac_dnl | <= 0.5 LSB | 0.04979 | 0.106 | ss_cold | schematic |
