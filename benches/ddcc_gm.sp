@@ -2,23 +2,15 @@
 .param vcm=0.2
 .include ../ip/ddcc_in.sp
 .include ../ip/ddcc_out.sp
-
-VDD vdd 0 {vdd}
-Iin vdd ib_in 10u
-Iout vdd ib_out 10u
+.include conveyor_loop.inc
 
 * inputs through 100 ohm, differential AC split in halves
 Vy1 y1s 0 dc {vcm} ac 0.5
 Vy2 y2s 0 dc {vcm} ac 0.5 180
 R1y y1s y1 100
 R2y y2s y2 100
-Vr1 vr1 0 0.42
-R3y vr1 y3 100
 
-* X load as in the amplifier
-XR1A x vr1 0 sky130_fd_pr__res_high_po w=1 l=11.15
-XR1B x vr1 0 sky130_fd_pr__res_high_po w=1 l=11.15
-Cx x 0 0.3p
+* Z into the 0.8 V virtual ground
 Vz z 0 0.8
 
 Xin y1 y2 y3 x outp outn ib_in vdd 0 ddcc_in

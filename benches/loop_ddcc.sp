@@ -2,40 +2,32 @@
 .param temp=27
 .include ../ip/ddcc_in.sp
 .include ../ip/ddcc_out.sp
-
-VDD vdd 0 {vdd}
-Iin vdd ib_in 10u
-Iout vdd ib_out 10u
+.include conveyor_loop.inc
 
 * inputs through 100 ohm
 Vy y0 0 0.2
 R1y y0 y1 100
 R2y y0 y2 100
-Vr1 vr1 0 0.42
-R3y vr1 y3 100
 
-* X load: R1 to VR1 and 0.3 pF, Z into the 0.8 V virtual ground
-XR1A xl vr1 0 sky130_fd_pr__res_high_po w=1 l=11.15
-XR1B xl vr1 0 sky130_fd_pr__res_high_po w=1 l=11.15
-Cx xl 0 0.3p
+* Z into the 0.8 V virtual ground
 Vz z 0 0.8
 
 * break between the output stage and the rest of X
-Vinj xl xd dc 0 ac 1
-Iinj 0 xl dc 0 ac 0
+Vinj x xd dc 0 ac 1
+Iinj 0 x dc 0 ac 0
 
-Xin y1 y2 y3 xl outp outn ib_in vdd 0 ddcc_in
+Xin y1 y2 y3 x outp outn ib_in vdd 0 ddcc_in
 Xout outp outn xd z ib_out vdd 0 ddcc_out
 
 .control
 set num_threads=1
-save xl xd vinj#branch
+save x xd vinj#branch
 ac dec 40 1k 10g
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1
 ac dec 40 1k 10g
 
-let tv = -ac1.v(xd)/ac1.v(xl)
+let tv = -ac1.v(xd)/ac1.v(x)
 let ti = ac2.vinj#branch/(1 - ac2.vinj#branch)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)

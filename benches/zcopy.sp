@@ -3,23 +3,15 @@
 .param vzq=0.8
 .include ../ip/ddcc_in.sp
 .include ../ip/ddcc_out.sp
-
-VDD vdd 0 {vdd}
-Iin vdd ib_in 10u
-Iout vdd ib_out 10u
+.include conveyor_loop.inc
 
 * the conveyor loop sets X from a DC differential at Y1 and Y2
 Vy1 y1s 0 dc {0.2 + vdiff/2} ac 0.5
 Vy2 y2s 0 dc {0.2 - vdiff/2} ac 0.5 180
 R1y y1s y1 100
 R2y y2s y2 100
-Vr1 vr1 0 0.42
-R3y vr1 y3 100
 
 * X pin current through Vmx, Z pin current through Vz
-XR1A x vr1 0 sky130_fd_pr__res_high_po w=1 l=11.15
-XR1B x vr1 0 sky130_fd_pr__res_high_po w=1 l=11.15
-Cx x 0 0.3p
 Vmx xo x 0
 Vz z 0 {vzq}
 

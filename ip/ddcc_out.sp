@@ -30,8 +30,8 @@ XOPz1 pz OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 XOPz2 pz OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of five, 38 uA idle with the ddcc_in replica, L=1 for ro
 XOPz3 pz OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of five, 38 uA idle with the ddcc_in replica, L=1 for ro
 XOPz4 pz OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of five, 38 uA idle with the ddcc_in replica, L=1 for ro
-XCPz Z vcp pz VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, L=1 for gm*ro near 70 at 55 uA
-XCNz Z vcn nz VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ cascode, saturated down to X = 0.37 V at 58 uA
+XCPz Z vcp pz VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches XCPx
+XCNz Z vcn nz VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ matches XCNx
 XONz0 nz OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of five, 38 uA idle, L=1 for ro
 XONz1 nz OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of five, 38 uA idle, L=1 for ro
 XONz2 nz OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of five, 38 uA idle, L=1 for ro

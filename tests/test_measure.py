@@ -163,7 +163,7 @@ def test_results_table_picks_the_worst_side():
 
     for values in ([("tt", 17.9, "s"), ("ff_hot", 17.5, "s"), ("ss_cold", 18.2, "s")],
                    [("ss_cold", 18.2, "s"), ("ff_hot", 17.5, "s"), ("tt", 17.9, "s")]):
-        assert results_table.worst(values, (17.7, 18.3))[0] == "ff_hot"
+        assert results_table.worst(values, 17.7, 18.3)[0] == "ff_hot"
     for values in ([("a", -60.0, "s"), ("b", -52.0, "s")], [("b", -52.0, "s"), ("a", -60.0, "s")]):
-        assert results_table.worst(values, (None, -55.0))[0] == "b"
-    assert results_table.bounds(">= 17.7 and <= 18.3") == (17.7, 18.3)
+        assert results_table.worst(values, None, -55.0)[0] == "b"
+    assert results_table.limit_text(17.7, 18.3, "dB") == ">= 17.7 and <= 18.3 dB"

@@ -1,107 +1,69 @@
 #!/usr/bin/env python3
 """Markdown results table for the README from a sign-off run's report.json and values.csv."""
 import csv
-import glob
-import math
+import json
 import os
-import re
 import sys
+import tomllib
 
-LIMITS = "signoff/kernelbridge.limits.toml"
-OWN = "signoff/kernelbridge.toml"
+CONFIGS = ["signoff/kernelbridge.limits.toml", "signoff/kernelbridge.toml"]
 
 
 def rows_of(path):
-    """Row name to (limit text, unit, about, stretch) from a configuration, in file order."""
-    import tomllib
-
+    """Row name to (bench, low, high, unit, stretch), in file order."""
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
-    rows = {}
-    for spec in config.get("spec", []):
-        bounds = []
-        if "min" in spec:
-            bounds.append(f">= {spec['min']}")
-        if "max" in spec:
-            bounds.append(f"<= {spec['max']}")
-        rows[spec["name"]] = (" and ".join(bounds), spec.get("unit", ""), spec.get("stretch", False),
-                              spec["figure"])
-    return rows
+    return {spec["name"]: (spec["figure"].split(".")[0], spec.get("min"), spec.get("max"),
+                           spec.get("unit", ""), spec.get("stretch", False))
+            for spec in config.get("spec", [])}
 
 
-def from_logs(folder, figure):
-    """Values of BENCH.NAME from each run's log, where the run left no row value."""
-    bench, name = figure.split(".", 1)
-    values = []
-    for log in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "run.log"))):
-        where = os.path.basename(os.path.dirname(log)).replace("_vcm_", " vcm=").replace("_temp_", " temp=")
-        with open(log) as handle:
-            found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$", handle.read(), re.M)
-        if found:
-            values.append((where, float(found[-1]), "schematic"))
-    return values
+INFINITY = float("inf")
 
 
-def worst(values, limits):
-    """The value furthest on the wrong side of the limit, or the one nearest to it."""
-    low, high = limits
+def worst(values, low, high):
+    """The value furthest on the wrong side of its limits, or the one nearest to them."""
     def badness(value):
-        scores = []
-        if low is not None:
-            scores.append(low - value)
-        if high is not None:
-            scores.append(value - high)
-        return max(scores)
+        return max(low - value if low is not None else -INFINITY,
+                   value - high if high is not None else -INFINITY)
     return max(values, key=lambda item: badness(item[1]))
 
 
-def bounds(text):
-    low = high = None
-    for part in text.split(" and "):
-        if part.startswith(">="):
-            low = float(part[2:])
-        elif part.startswith("<="):
-            high = float(part[2:])
-    return low, high
+def limit_text(low, high, unit):
+    parts = ([f">= {low}"] if low is not None else []) + ([f"<= {high}"] if high is not None else [])
+    return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
 def main(argv):
     if len(argv) != 2:
         print("usage: results_table.py build/signoff/kernelbridge", file=sys.stderr)
         return 2
-    import json
-
     with open(os.path.join(argv[1], "report.json")) as handle:
         report = {item["name"]: item for item in json.load(handle)["checks"]["spec"]["items"]}
-    rows = rows_of(LIMITS)
-    rows.update(rows_of(OWN))
+    rows = {}
+    for path in CONFIGS:
+        rows.update(rows_of(path))
     measured = {}
     with open(os.path.join(argv[1], "spec", "values.csv")) as handle:
         for record in csv.DictReader(handle):
-            try:
-                value = float(record["value"])
-            except ValueError:
-                continue
-            measured.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
-    print("| row | limit | tt | worst | where | view |")
-    print("|---|---|---|---|---|---|")
-    for name, (limit, unit, stretch, figure) in rows.items():
+            measured.setdefault(record["row"], []).append(
+                (record["where"], float(record["value"]), record["netlist"]))
+
+    print("| row | bench | limit | tt | worst | where | view |")
+    print("|---|---|---|---|---|---|---|")
+    for name, (bench, low, high, unit, stretch) in rows.items():
         label = f"{name} (stretch)" if stretch else name
-        values = measured.get(name) or from_logs(argv[1], figure)
-        if not values:
+        limit = limit_text(low, high, unit)
+        if name not in measured:
             text = report[name]["text"].split(";")[0] if name in report else "not run"
-            print(f"| {label} | {limit} {unit} | {text} | | | |")
+            print(f"| {label} | {bench} | {limit} | {text} | | | |")
             continue
-        if name in report and report[name]["status"] != "pass" and name not in measured:
-            missing = report[name]["text"].split(",")[0]
-            values = values + [(missing, float("nan"), "schematic")]
+        values = measured[name]
         typical = [value for where, value, _ in values if where.startswith("tt")]
-        spread = sorted({f"{min(typical):.4g}", f"{max(typical):.4g}"}, key=float) if typical else []
-        typical_text = " to ".join(spread)
-        gaps = [item for item in values if math.isnan(item[1])]
-        where, value, view = gaps[0] if gaps else worst(values, bounds(limit))
-        shown = "none" if math.isnan(value) else f"{value:.4g}"
-        print(f"| {label} | {limit} {unit} | {typical_text} | {shown} | {where} | {view} |")
+        typical_text = " to ".join(sorted({f"{min(typical):.4g}", f"{max(typical):.4g}"}, key=float)) \
+            if typical else ""
+        where, value, view = worst(values, low, high)
+        print(f"| {label} | {bench} | {limit} | {typical_text} | {value:.4g} | {where} | {view} |")
     return 0
 
 
