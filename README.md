@@ -42,48 +42,49 @@ at VREF, so OUT = VREF + (R2/R1)(INP - INN) - R2 I_trim.
 Figures from one `signoff run signoff/kernelbridge.toml` on the schematic, at the typical corner
 and the worst of the four corners. A place without "sample" is the nominal netlist, and "sample N"
 is the mismatch draw of seed N. The table is printed by `python3 tools/results_table.py
-build/signoff/kernelbridge` from that run and pasted here. A row whose bench is not built yet
-shows the sign-off's message instead.
+build/signoff/kernelbridge` from that run and pasted here. A row whose bench is not built yet,
+or that gave no value at one corner, shows the sign-off's message instead; the headroom figures
+at the other corners are in the design review.
 
-| row | limit | tt | worst | where | view |
-|---|---|---|---|---|---|
-| gain | >= 17.7 and <= 18.3 dB | 18.02 | 16.63 | ff_hot vcm=0.0 | schematic |
-| bandwidth | >= 10 MHz | 25.93 to 26.36 | 19.67 | ss_cold vcm=0.4 | schematic |
-| thd | <= -55 dBc | -65.95 to -65.83 | -57.49 | ff_hot vcm=0.0 | schematic |
-| thd_stretch (stretch) | <= -65 dBc | -65.95 to -65.83 | -57.49 | ff_hot vcm=0.0 | schematic |
-| cmrr | >= 60 dB | 66.76 to 102.8 | 37.42 | ff_hot vcm=0.0 sample 11 | schematic |
-| pretrim_offset (stretch) | <= 20 mV | 1.336 to 10.82 | 12.01 | ss_cold sample 3 | schematic |
-| offset | <= 1.5 mV | 0.0101 to 0.4369 | 0.4547 | ss_cold sample 1 | schematic |
-| cal_time | <= 16 us | 11.5 to 11.53 | 11.55 | ss_hot sample 5 | schematic |
-| trim_range | >= 20 mV | 21.75 | 21.75 | tt | schematic |
-| supply_current | <= 1.2 mA | 0.8201 | 0.8201 | tt | schematic |
-| noise (stretch) | <= 25 nV/rtHz | 116.3 | 130.1 | ss_hot | schematic |
-| function_tt | >= 17.7 and <= 18.3 dB | 18.03 | 18.03 | tt | schematic |
-| function | >= 17.7 and <= 18.3 dB | 18.03 | 17.85 | ff_hot | schematic |
-| ddcc_stability | >= 45 deg | 77.4 to 83.28 | 73.56 | ss_cold temp=-40 | schematic |
-| buffer_stability | >= 45 deg | 60.09 to 69.31 | 50.6 | ff_hot temp=125 | schematic |
-| startup | <= 5 us | 0.0415 | 0.2052 | ss_cold | schematic |
-| model_agreement | <= 1 LSB | there is no [[bench]] named model yet | | | |
-| model_bench | <= 0  | there is no [[bench]] named model_tb yet | | | |
-| reset_test | <= 0  | 0 | 0 | tt | configured |
-| flow_setup_slow | >= 0 ns | there is no [[bench]] named flow yet | | | |
-| flow_hold_slow | >= 0 ns | there is no [[bench]] named flow yet | | | |
-| flow_setup_fast | >= 0 ns | there is no [[bench]] named flow yet | | | |
-| flow_hold_fast | >= 0 ns | there is no [[bench]] named flow yet | | | |
-| flow_derate | >= 5 % | there is no [[bench]] named flow yet | | | |
-| flow_violations | <= 0  | there is no [[bench]] named flow yet | | | |
-| shifter_headroom | >= 150 mV | 620.5 | none | 2 of 8 runs gave no value: at ff_hot vcm=0.0 | schematic |
-| fold_headroom | >= 100 mV | 139.2 to 139.5 | none | 2 of 8 runs gave no value: at ff_hot vcm=0.0 | schematic |
-| buffer_tail | >= 150 mV | 261.8 | 194.4 | ss_cold | schematic |
-| z_copy | <= 0.3 % | 0.1952 | 0.7316 | ff_hot | schematic |
-| z_copy_stress (stretch) | <= 0.3 % | 0.4422 | 2.19 | ss_hot | schematic |
-| pair_match | <= 0.3 % | 0.2112 to 0.2147 | 14.89 | ff_hot vcm=0.0 | schematic |
-| cal_residual | <= 1.0 LSB | 0.0144 to 0.6197 | 0.645 | ss_cold sample 1 | schematic |
-| step_ring | <= 1 mV | 0 | 0 | tt | schematic |
-| vr1_step | <= 10 mV | 0.8985 | 18.37 | ss_hot | schematic |
-| comparator_decisions | <= 0  | 0 | 0 | tt | schematic |
-| dac_dnl | <= 0.5 LSB | 0.04979 | 0.106 | ss_cold | schematic |
-| sar_search | <= 0  | 0 | 0 | tt | configured |
+| row | bench | limit | tt | worst | where | view |
+|---|---|---|---|---|---|---|
+| gain | ac | >= 17.7 and <= 18.3 dB | 18.02 | 16.63 | ff_hot vcm=0.0 | schematic |
+| bandwidth | ac | >= 10 MHz | 25.93 to 26.36 | 19.67 | ss_cold vcm=0.4 | schematic |
+| thd | thd | <= -55 dBc | -65.95 to -65.83 | -57.49 | ff_hot vcm=0.0 | schematic |
+| thd_stretch (stretch) | thd | <= -65 dBc | -65.95 to -65.83 | -57.49 | ff_hot vcm=0.0 | schematic |
+| cmrr | cmrr | >= 60 dB | 66.76 to 102.8 | 37.42 | ff_hot vcm=0.0 sample 11 | schematic |
+| pretrim_offset (stretch) | offset_dc | <= 20 mV | 1.336 to 10.82 | 12.01 | ss_cold sample 3 | schematic |
+| offset | calibration | <= 1.5 mV | 0.0101 to 0.4369 | 0.4547 | ss_cold sample 1 | schematic |
+| cal_time | calibration | <= 16 us | 11.5 to 11.53 | 11.55 | ss_hot sample 5 | schematic |
+| trim_range | dac | >= 20 mV | 21.75 | 21.75 | tt | schematic |
+| supply_current | idd | <= 1.2 mA | 0.8201 | 0.8201 | tt | schematic |
+| noise (stretch) | noise | <= 25 nV/rtHz | 116.3 | 130.1 | ss_hot | schematic |
+| function_tt | function | >= 17.7 and <= 18.3 dB | 18.03 | 18.03 | tt | schematic |
+| function | function | >= 17.7 and <= 18.3 dB | 18.03 | 17.85 | ff_hot | schematic |
+| ddcc_stability | loop_ddcc | >= 45 deg | 77.4 to 83.28 | 73.56 | ss_cold temp=-40 | schematic |
+| buffer_stability | loop_buf | >= 45 deg | 60.09 to 69.31 | 50.6 | ff_hot temp=125 | schematic |
+| startup | startup | <= 5 us | 0.0415 | 0.2052 | ss_cold | schematic |
+| model_agreement | model | <= 1 LSB | there is no [[bench]] named model yet | | | |
+| model_bench | model_tb | <= 0 | there is no [[bench]] named model_tb yet | | | |
+| reset_test | reset_tb | <= 0 | 0 | 0 | tt | configured |
+| flow_setup_slow | flow | >= 0 ns | there is no [[bench]] named flow yet | | | |
+| flow_hold_slow | flow | >= 0 ns | there is no [[bench]] named flow yet | | | |
+| flow_setup_fast | flow | >= 0 ns | there is no [[bench]] named flow yet | | | |
+| flow_hold_fast | flow | >= 0 ns | there is no [[bench]] named flow yet | | | |
+| flow_derate | flow | >= 5 % | there is no [[bench]] named flow yet | | | |
+| flow_violations | flow | <= 0 | there is no [[bench]] named flow yet | | | |
+| shifter_headroom | op_ddcc | >= 150 mV | 2 of 8 runs gave no value: at ff_hot vcm=0.0, no line 'shifter_vsd_min_mv = number' was printed (only: none) | | | |
+| fold_headroom | op_ddcc | >= 100 mV | 2 of 8 runs gave no value: at ff_hot vcm=0.0, no line 'fold_vds_min_mv = number' was printed (only: none) | | | |
+| buffer_tail | op_buf | >= 150 mV | 261.8 | 194.4 | ss_cold | schematic |
+| z_copy | zcopy | <= 0.3 % | 0.1952 | 0.7316 | ff_hot | schematic |
+| z_copy_stress (stretch) | zcopy | <= 0.3 % | 0.4422 | 2.19 | ss_hot | schematic |
+| pair_match | ddcc_gm | <= 0.3 % | 0.2112 to 0.2147 | 14.89 | ff_hot vcm=0.0 | schematic |
+| cal_residual | calibration | <= 1.0 LSB | 0.0144 to 0.6197 | 0.645 | ss_cold sample 1 | schematic |
+| step_ring | step | <= 1 mV | 0 | 0 | tt | schematic |
+| vr1_step | vr1 | <= 10 mV | 0.8985 | 18.37 | ss_hot | schematic |
+| comparator_decisions | comp | <= 0 | 0 | 0 | tt | schematic |
+| dac_dnl | dac_blk | <= 0.5 LSB | 0.04979 | 0.106 | ss_cold | schematic |
+| sar_search | reset_tb | <= 0 | 0 | 0 | tt | configured |
 
 What is not met yet, and every part not built yet, is listed with its reason in
 `signoff/pending`, which CI prints.
@@ -128,10 +129,11 @@ LSB of trim. After three settling cycles, six trials run MSB first. A trial bit 
 CLK edge, the comparator decides while CLK is low, and the bit is kept on the next rise if OUT is
 still above VREF. Because HALF shifts every trial by half an LSB, the truncating search ends on
 the nearest code. DONE then rises, CAL and HALF fall, and the code stays frozen until EN falls.
-The whole sequence takes 11.5 us from EN.
+DONE rises 11.50 us after EN (`calibration` bench, `done_us`, tt, seeds 1 to 6, schematic).
 
-One output LSB is 5.6 mV, or 0.7 mV referred to the input, and the span is about +-22 mV referred
-to the input.
+One output LSB is 5.59 mV, or 0.70 mV referred to the input, and the span referred to the input is
++22.4 mV at code 0 and -21.7 mV at code 63. HALF moves OUT by 0.47 LSB. These come from the `dac`
+bench at tt on the nominal schematic.
 
 ## Repository
 
