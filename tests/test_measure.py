@@ -88,6 +88,50 @@ def test_calibration_figures_keep_the_sign_out(tmp_path, capsys):
         assert printed["code"] == "41"
 
 
+def power_up_record(time, enable_at=6e-6):
+    vdd = np.clip(time / 1e-6, 0, 1) * 1.62
+    out = np.where(time < 8e-6, 1.3, 0.8 + 2.8e-3)
+    columns = {"v(out)": out, "v(vref)": np.full_like(time, 0.8), "v(done)": (time > 17.5e-6) * 1.62,
+               "v(vdd)": vdd, "v(en)": (time > enable_at) * 1.62}
+    columns.update(trim_pins(time, 0b101001, 1.62))
+    return columns
+
+
+def test_enable_after_ramp_counts_from_enable(tmp_path, capsys):
+    time = np.linspace(0, 26e-6, 2601)
+    write_record(tmp_path / "enable_after_ramp.dat", time, power_up_record(time))
+    measure.run_enable_after_ramp(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_mv"]) == pytest.approx(2.8 / 7.943, rel=1e-3)
+    assert float(printed["enable_us"]) == pytest.approx(6.01, abs=0.011)
+    assert float(printed["done_us"]) == pytest.approx(11.5, abs=0.02)
+    assert float(printed["settle_us"]) == pytest.approx(11.5, abs=0.02)
+    assert printed["code"] == "41"
+
+
+def test_enable_after_ramp_without_enable_fails(tmp_path):
+    time = np.linspace(0, 26e-6, 2601)
+    write_record(tmp_path / "enable_after_ramp.dat", time, power_up_record(time, enable_at=30e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.run_enable_after_ramp(str(tmp_path))
+
+
+def test_enable_after_ramp_needs_its_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.run_enable_after_ramp(str(tmp_path))
+    time = np.linspace(0, 26e-6, 2601)
+    columns = power_up_record(time)
+    del columns["v(en)"]
+    write_record(tmp_path / "enable_after_ramp.dat", time, columns)
+    with pytest.raises(measure.MeasureError):
+        measure.run_enable_after_ramp(str(tmp_path))
+    path = tmp_path / "enable_after_ramp.dat"
+    write_record(path, time, power_up_record(time))
+    path.write_text(path.read_text().replace("1.620000000000e+00", "high", 1))
+    with pytest.raises(measure.MeasureError):
+        measure.run_enable_after_ramp(str(tmp_path))
+
+
 def test_trim_code_reads_bit_order():
     time = np.linspace(0, 1e-6, 20)
     for code in (1, 32, 30):

@@ -119,6 +119,29 @@ def run_calibration(folder):
     print(f"code = {trim_code(columns)}")
 
 
+def rise_time(time, value, threshold):
+    """First time the record rises above threshold."""
+    above = np.nonzero(value > threshold)[0]
+    if not len(above):
+        raise MeasureError("the signal never rises")
+    return time[above[0]]
+
+
+def run_enable_after_ramp(folder):
+    names = ["v(out)", "v(vref)", "v(done)", "v(vdd)", "v(en)"] + TRIM_PINS
+    time, columns = read_wrdata(os.path.join(folder, "enable_after_ramp.dat"), names)
+    enable = rise_time(time, columns["v(en)"], columns["v(vdd)"][-1] / 2)
+    error = columns["v(out)"] - columns["v(vref)"]
+    settle, done_at = settle_time(time, columns["v(out)"], columns["v(done)"], enable, 4e-3)
+    if done_at <= 0:
+        raise MeasureError("done was high before enable")
+    print(f"offset_mv = {abs(error[-1]) * 1e3 / GAIN:.4f}")
+    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"done_us = {done_at * 1e6:.4f}")
+    print(f"enable_us = {enable * 1e6:.4f}")
+    print(f"code = {trim_code(columns)}")
+
+
 def run_function(folder):
     names = ["v(out)", "v(vref)", "v(inp)", "v(inn)", "v(vdd)"] + TRIM_PINS
     time, columns = read_wrdata(os.path.join(folder, "function.dat"), names)
@@ -137,7 +160,8 @@ def run_function(folder):
 
 
 def main(argv):
-    runners = {"startup": run_startup, "thd": run_thd, "calibration": run_calibration, "function": run_function}
+    runners = {"startup": run_startup, "thd": run_thd, "calibration": run_calibration, "function": run_function,
+               "enable_after_ramp": run_enable_after_ramp}
     if len(argv) != 2 or argv[1] not in runners:
         print(f"usage: measure.py {{{'|'.join(runners)}}}", file=sys.stderr)
         return 2
