@@ -17,7 +17,7 @@ setup: cosim
 demo: setup
 	signoff sim signoff/kernelbridge.toml function --corner tt
 
-test: setup unit lint signoff
+test: setup layout unit lint signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -48,6 +48,17 @@ $(COSIM_DIR)/sar_cosim.so: $(SAR_RTL) Makefile
 	cd $(COSIM_DIR) && ngspice -n vlnggen -- --x-initial unique --top-module sar_cosim \
 	  $(addprefix $(CURDIR)/,$(SAR_RTL)) </dev/null
 	mv "$$(find $(COSIM_DIR) -maxdepth 1 -name '*.so' | head -n 1)" $@
+
+# ddcc_in from the kit's generators, in Magic's batch mode (a few seconds)
+.PHONY: layout
+layout: build/layout/ddcc_in.gds
+
+build/layout/ddcc_in.gds: layout/ddcc_in.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/ddcc_in.tcl </dev/null >magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	test -s $@
 
 lint:
 	verilator --lint-only -Wall --top-module sar_cosim $(SAR_RTL)

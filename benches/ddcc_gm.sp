@@ -1,7 +1,6 @@
 * ddcc_gm: X follow ratio (V(X) - V(Y3)) / (V(Y1) - V(Y2)) of the conveyor loop at 100 kHz
 .param vcm=0.2
-.include ../ip/ddcc_in.sp
-.include ../ip/ddcc_out.sp
+.include ../ip/kernelbridge.sp
 .include conveyor_loop.inc
 
 * inputs through 100 ohm, differential AC split in halves
@@ -13,7 +12,7 @@ R2y y2s y2 100
 * Z into the 0.8 V virtual ground
 Vz z 0 0.8
 
-Xin y1 y2 y3 x outp outn ib_in vdd 0 ddcc_in
+Xin y1 y2 y3 x outp outn ib_in vdd 0 conveyor
 Xout outp outn x z ib_out vdd 0 ddcc_out
 
 .control

@@ -9,7 +9,7 @@ RREF vref_src vref 10
 IIB vdd ib 10u
 
 * R1 held at VR1, carries no current
-VR1 vr1 0 0.42
+VR1 vr1 0 {0.25*vdd}
 
 XBUF vref vm out ib vdd 0 miller_buf
 XRG vr1 vr1 z out 0 rgain

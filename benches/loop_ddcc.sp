@@ -1,7 +1,6 @@
 * loop_ddcc: phase margin of the conveyor's X-follower loop, Tian's method at X
 .param temp=27
-.include ../ip/ddcc_in.sp
-.include ../ip/ddcc_out.sp
+.include ../ip/kernelbridge.sp
 .include conveyor_loop.inc
 
 * inputs through 100 ohm
@@ -16,7 +15,7 @@ Vz z 0 0.8
 Vinj x xd dc 0 ac 1
 Iinj 0 x dc 0 ac 0
 
-Xin y1 y2 y3 x outp outn ib_in vdd 0 ddcc_in
+Xin y1 y2 y3 x outp outn ib_in vdd 0 conveyor
 Xout outp outn xd z ib_out vdd 0 ddcc_out
 
 .control

@@ -8,7 +8,7 @@ VREF vref_src 0 0.8
 RREF vref_src vref 10
 IIB vddb ib 10u
 
-VR1 vr1 0 0.42
+VR1 vr1 0 {0.25*vdd}
 XBUF vref z out ib vdd 0 miller_buf
 XRG vr1 vr1 z out 0 rgain
 CL out 0 2p

@@ -1,8 +1,7 @@
 * zcopy: incremental I_Z / I_X of ddcc_out across the X swing, with Z held at 0.8, 0.4 and 1.2 V
 .param vdiff=0
 .param vzq=0.8
-.include ../ip/ddcc_in.sp
-.include ../ip/ddcc_out.sp
+.include ../ip/kernelbridge.sp
 .include conveyor_loop.inc
 
 * the conveyor loop sets X from a DC differential at Y1 and Y2
@@ -15,7 +14,7 @@ R2y y2s y2 100
 Vmx xo x 0
 Vz z 0 {vzq}
 
-Xin y1 y2 y3 x outp outn ib_in vdd 0 ddcc_in
+Xin y1 y2 y3 x outp outn ib_in vdd 0 conveyor
 Xout outp outn xo z ib_out vdd 0 ddcc_out
 
 .control

@@ -133,3 +133,355 @@ CI ran the limits file as a configuration
 The first ``.ci/run`` on a fresh clone failed: ``make signoff`` ran ``signoff run`` on every
 ``signoff/*.toml``, which includes ``kernelbridge.limits.toml``, a file that the configuration
 includes and that has no benches of its own. The Makefile now leaves out ``*.limits.toml``.
+
+Input stage at the bottom of the range
+--------------------------------------
+
+The first core failed at ff_hot with vcm = 0: gain 16.63 dB, CMRR 37.4 dB and a follow error of
+14.9 % (``ac``, ``cmrr`` and ``ddcc_gm``, ff_hot, schematic). A pair unit's drain can sit at most
+one |Vt| above its gate. The lvt |Vt| is 0.19 V at ff_hot, so with the gate at -25 mV the drain
+must stay under about 0.16 V, while the fold sinks need 0.10 V. A gate-tied PMOS cascode sits in
+that 60 mV window with no VSD left. Stacking differently does not change the sum. Between an input
+at -25 mV and the fold node, the unit, its cascode and the sink share VSG(unit) + Y - V(fold),
+and only the unit's |Vt| can grow it.
+
+We tried these on candidate netlists (``ddcc_gm``, nominal, schematic, the block fixture with VR1
+held at 0.42 V; follow error at ff_hot with vcm 0 and 0.4 V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Candidate
+     - vcm 0
+     - vcm 0.4
+   * - First core, fold node at 0.174 V
+     - 14.9 %
+     - 0.80 %
+   * - No pair cascodes, fold level from a replica
+     - 5.9 %
+     - 1.37 %
+   * - Wide gate-tied cascodes (150/0.7) on every unit
+     - 8.46 %
+     - 1.11 %
+   * - Narrow cascodes, for tracking
+     - 7.6 to 9.8 %
+     -
+   * - Wells at VDD (tt and ss_cold at vcm 0: 3.0 and 3.7 %)
+     - 1.08 %
+     -
+   * - No cascodes, wells held 0.3 V above the source by an ideal source
+     - 2.9 %
+     -
+   * - Wide cascodes, wells lifted 0.3 V by 5 uA into 60 kOhm
+     - 3.45 %
+     - 1.08 %
+   * - The same with each cascode in its unit's well
+     - 2.44 %
+     - 1.12 %
+
+Wells at VDD fixed ff_hot but cost the other corners, because the lift then grows with VDD less
+the source, and pair B (at VR1) and pair A (at the input) see different lifts, so their |Vt| part.
+The last candidates lift every well by a fixed amount over its shifter node instead. At ss_cold
+the lift source for pair B's wells ran out of room under VDD while pair A's did not, and the
+follow error at ss_cold with vcm = 0 rose to 1.47 %.
+
+The core as built keeps four wells, one for each shifter node Sk, holding the follower on Sk, the
+pair units fed from Sk and the cascodes of all three. ``ddcc_fold`` lifts each well above its Sk
+with a current into 60 kOhm. The current is (VDD - VSG)/R of a regular-Vt diode, so the lift
+follows the room that the corner has: 0.43 V at ff_hot, 0.30 V at tt and 0.16 V at ss_cold
+(``ddcc_gm`` operating point, vcm = 0, nominal, schematic). A unit's VSD is VSG(follower) less
+VSG(cascode), which the lift does not change, so the cascodes' W/L splits the room between unit and
+cascode. At 150/0.7 the units kept -2 mV at ff_hot, at 150/0.35 the cascodes kept -78 mV, and
+300/0.7 leaves 25 and 23 mV (``op_ddcc``, ff_hot, vcm = 0, nominal, schematic).
+
+At 125 C the X loop's DC gain is 44 to 48 dB (``loop_ddcc``, schematic), which alone leaves a
+follow error of 0.4 to 0.6 %. Most of the rest at ff_hot with vcm = 0 is the pair units' output
+conductance with 23 mV of room. So ``pair_match`` stays at 1.28 % there, 0.35 % at vcm = 0.4, and
+0.33 to 0.38 % at tt and ss_hot with vcm = 0, against 0.3 % (``ddcc_gm``, nominal, extracted
+``ddcc_in``). It is listed in ``signoff/pending`` as out of reach with this topology. The gain, CMRR
+and gain-over-seeds rows, which the follow error feeds, are met at every corner: gain 17.91 dB at
+worst, CMRR 65.7 dB on the worst of 16 seeds, and every seed's gain between 17.80 and 18.14 dB
+(``ac`` and ``cmrr``, extracted ``ddcc_in``).
+
+The summing mirror held an X-loop offset at ff_hot
+--------------------------------------------------
+
+With the lifted core, ``op_ddcc`` printed no figure at ff_hot: X sat 9 to 11 mV below where the
+input put it, at both common modes (ff_hot, nominal, schematic). The summing mirror in
+``ddcc_fold`` uses the low-voltage cascode connection, whose diode-side cascode needs VSG(mirror)
+less VSD(mirror) to exceed its own VDSAT. With lvt mirror devices VSG is only 0.27 V at ff_hot, so
+that cascode sat in triode (84 mV against 144 mV), the two sides of the mirror ran at different
+VSD, and the 1 uA difference had to come from the pairs. Regular-Vt mirror devices keep the same
+output swing, because only the node between the sides moves, and give VSG near 0.7 V. The offset
+went and ``op_ddcc`` prints at every corner.
+
+The block benches held VR1 at 0.42 V
+------------------------------------
+
+``bias`` makes VR1 from a divider of VDD, but the conveyor fixture of the block benches held it at
+0.42 V at every corner. At 1.62 V the real VR1 was 0.378 V, and X at the bottom of its swing was
+0.318 V. The fixture now follows VDD, and then ``zcopy`` failed at ss_hot with 0.52 % (schematic),
+because the X sink and its cascode had no room. VR1 is now a quarter of VDD (0.405 V at 1.62 V).
+The Z copy then gave 0.256 % at ss_hot, and the top of pair B's shifters still keeps 211 mV at
+ss_cold (``op_ddcc``, schematic).
+
+VR1's follower oscillated under load
+------------------------------------
+
+``vr1_step`` gave 18.4 mV at ss_hot and 17.4 mV at ff_hot (``vr1``, schematic). The shunt was not
+short of current: VR1 moved only 1.2 mV at DC. The loop broken at the gate of XM2 crossed unity gain
+at 50 to 140 MHz with 0 to 11 degrees of margin at every corner, because the internal node and VR1
+acted as two integrators. A load step set off a 20 to 90 MHz limit cycle of 70 to 180 mV peak to
+peak at the hot corners, and the bench's averages read its offset. The 5 pF load now hangs from
+590 ohm, whose zero near 54 MHz gives 36 to 66 degrees over corners and loads. The step is now 1.24
+mV at worst (``vr1``, ss_hot, schematic).
+
+The Z copy lost accuracy at low X
+---------------------------------
+
+``zcopy`` gave 0.83 % at ff_hot (schematic). The worst point was X 60 mV below VR1 for every Z
+level, where the X-side NMOS cascode kept 0.12 to 0.14 V of VDS and had a gds of 85 to 105 uS
+against 5 to 8 uS on the Z side. The cascodes are now 300 um wide, and a wider bias diode splits X
+evenly between the sinks and the cascode. With VR1 at a quarter of VDD (above) the row is met.
+
+The Z copy set the gain spread over seeds
+-----------------------------------------
+
+With the lifted core, ``cmrr`` over seeds 1 to 16 gave gains of 17.64 to 18.58 dB at ss_cold
+(sigma 0.22 dB, schematic). ``zcopy`` over the same seeds had an error sigma of 1.05 % at ss_cold,
+against 0.59 % for the follow ratio in ``ddcc_gm``, so the copy dominated. The class-AB output
+units went from 8/1 to 16/2 um, four times the area at the same W/L, and the gain at ss_cold then
+spread by sigma 0.125 dB. The ``gain_mismatch`` row holds every seed of the CMRR run to the
+specification's gain limits.
+
+Less X compensation gave 13.7 % overshoot
+-----------------------------------------
+
+The larger output units added gate capacitance on OUTP and OUTN, and the X loop's unity gain fell
+from 26 to 45 MHz to 12 to 17 MHz (``loop_ddcc``, schematic). We halved the compensation into the
+fold (XCA and XCB) to win it back, and ``step`` then overshot by 13.7 % at ss_hot and 11 % at tt
+and ff_hot. The Z copy also copies the current in those capacitors, so smaller ones move the zero
+that they put in the Z current. They are back at 1.2 pF, with overshoot under 0.4 % and bandwidth
+at least 13 MHz.
+
+Slow tail at ss_cold
+--------------------
+
+``step`` at ss_cold settles to 0.1 % in 208 ns against the 200 ns row (extracted ``ddcc_in``; 210 ns
+on the schematic). OUT is
+1.07 mV off its final value 100 ns after the step and 0.46 mV at 200 ns, a tail with a time
+constant of 60 to 70 ns. The first core settled in 52 ns there. A 10 pF ideal capacitor from each
+well to its shifter node, the VR1 follower without its damping resistor and the output units back
+at 8/1 um all left it between 194 and 216 ns, so the wells, VR1 and the copy are not its cause.
+The row stays in ``signoff/pending``.
+
+A bias diode was dropped in the split
+-------------------------------------
+
+When ``ddcc_in`` was split into the drawn core and ``ddcc_fold``, the diode that sets the summing
+mirror's cascode gate (XPC) was left out, which left vbc with no bias. The diode is back in
+``ddcc_fold``.
+
+An ngspice comparison in a let was a redirect
+---------------------------------------------
+
+A comparison written with ``>`` in a ``let`` of the ``step`` bench did not compare, because ``>``
+in an ngspice control line is output redirection. Comparisons in control blocks use ``gt`` and
+``lt``.
+
+Drawing the core
+----------------
+
+The Magic script met these, each found by ``make layout`` or ``signoff run signoff/ddcc_in.toml``:
+
+- The kit's ``guard_ring`` helper paints boundary and substrate layers that then overlap the rest
+  of the cell. The ring is drawn from plain diffusion and contacts instead.
+- Contacts in the corners of the guard ring broke spacing rules, so the ring carries contacts on
+  its left and right sides only.
+- Gate pads that were connected at one end only fell under the first-metal minimum area. The gate
+  bars are now strapped at both ends.
+- First metal at the resistor array broke the spacing rule against its ring, and the two were
+  moved apart.
+- Each unit and its cascode were first two generated cells 0.5 um apart with our own n-well over
+  the gap, and Magic reported 16 nwell.2a errors along the gap. The cascode's well now abuts the
+  unit's and a short local-interconnect strap joins the two tap rings.
+- Magic exits 0 when its script fails, so the Makefile deletes the GDS first and then checks that
+  a new one was written.
+
+The headroom bench could not probe the drawn core
+-------------------------------------------------
+
+Once ``ddcc_in`` had its layout, every run of ``op_ddcc`` in ``signoff run`` stopped with "no such
+device" (extracted ``ddcc_in``), because the extracted core's devices are renumbered and its inner
+nets get names of their own. The bench now instantiates the core and ``ddcc_fold`` itself, copies
+the core's port voltages with ideal sources and drives schematic replicas of each follower and
+pair stack with them. The replicas load nothing and sit at the operating point that the drawn core
+gives its ports. On the schematic they read 23.1 mV of least margin at ff_hot with vcm = 0, where
+the schematic's own devices read 23.3 mV.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench ran once at four crossings of supply, temperature and the passives
+against the transistors (a scratch configuration that adds the four corners, nominal, schematic,
+outside CI):
+
+- X1: ff, 1.62 V, 125 C, res and cap low
+- X2: ss, 1.98 V, -40 C, res and cap high
+- X3: ss, 1.62 V, -40 C, res and cap low
+- X4: ff, 1.98 V, 125 C, res and cap high
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 12 12 12 12 12
+
+   * - Bench
+     - Figure
+     - Limit
+     - X1
+     - X2
+     - X3
+     - X4
+   * - vr1
+     - vr1_step_mv
+     - <= 10
+     - 1.21
+     - 0.77
+     - 1.01
+     - 1.20
+   * - op_ddcc
+     - shifter_vsd_min_mv
+     - >= 150
+     - 600.0
+     - 450.7
+     - 235.8
+     - 805.1
+   * - op_ddcc
+     - fold_vds_min_mv
+     - >= 100
+     - 123.0
+     - 150.7
+     - 104.7
+     - 171.2
+   * - op_ddcc
+     - sat_min_mv
+     - >= 20
+     - **7.1**
+     - 57.5
+     - 42.3
+     - **-4.2**
+   * - op_ddcc
+     - x_sat_min_mv
+     - >= 20
+     - 41.0
+     - 110.7
+     - 118.3
+     - 96.9
+   * - ddcc_gm
+     - follow_err_pct
+     - <= 0.3
+     - **1.62**
+     - 0.049
+     - 0.25
+     - **1.74**
+   * - loop_ddcc
+     - pm_deg
+     - >= 45
+     - 61.6
+     - 56.4
+     - 60.3
+     - 60.0
+   * - zcopy
+     - zcopy_z08_err_pct
+     - <= 0.3
+     - 0.288
+     - 0.103
+     - 0.218
+     - 0.117
+   * - op_buf
+     - tail_vds_mv
+     - >= 150
+     - 339.3
+     - 199.4
+     - 194.4
+     - 344.3
+   * - loop_buf
+     - pm_deg
+     - >= 45
+     - 50.3
+     - 69.2
+     - 51.4
+     - 67.8
+   * - dac_blk
+     - dnl_lsb
+     - <= 0.5
+     - 0.045
+     - 0.056
+     - 0.264
+     - 0.022
+   * - comp
+     - comp_sign_errors
+     - <= 0
+     - 0
+     - **2**
+     - 0
+     - 0
+   * - ac
+     - gain_db
+     - 17.7 to 18.3
+     - 17.875
+     - 18.044
+     - 18.017
+     - 17.874
+   * - ac
+     - bw_mhz
+     - >= 10
+     - 21.0
+     - 26.2
+     - 20.9
+     - 19.7
+   * - thd
+     - thd_dbc
+     - <= -55
+     - -60.9
+     - -73.2
+     - -57.5
+     - -63.1
+   * - step
+     - step_overshoot_pct
+     - <= 10
+     - 9.68
+     - 6.82
+     - 0.46
+     - 9.27
+   * - step
+     - step_settle_ns
+     - <= 200
+     - 120.3
+     - 171.9
+     - 160.4
+     - 120.9
+   * - startup
+     - settle_us
+     - <= 5
+     - 0.226
+     - 0.377
+     - 0.378
+     - 0.317
+   * - calibration
+     - offset_mv
+     - <= 1.5
+     - 0.222
+     - 0.0094
+     - not run
+     - not run
+
+These ran on the netlist before the X compensation went back to 1.2 pF, so the ``step``
+overshoot and settling columns belong to the smaller capacitors. The misses are in bold. At X4 the
+fold level, which a resistor sets, rises with the high resistor corner to 172 to 196 mV, and the
+pair A cascodes at vcm = 0 go into triode (VDS 73.5 mV against VDSAT 77.3 mV). At X1 the same
+devices keep 7 to 17 mV. At X2 the comparator decides the wrong way at 0.1 mV of overdrive,
+because DP and DN have fallen to 0.16 to 0.18 V by 2.5 ns and its input pair is in triode when the
+latch takes over. It decides right at 0.5 mV, and the nominal calibration at X2 ends with a
+residual of 0.013 LSB. These three stay in ``signoff/pending``.

@@ -34,8 +34,8 @@ XPN1 aN1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 XCN1 nb IBIAS aN1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XCI1
 XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ diode, 5 uA, L=6 so XNR copies it at 0.4 V
 
-* divider, 0.2333 of VDD
-XRD1 VDD rd1 VSS sky130_fd_pr__res_high_po w=1 l=36   $ 12 kOhm unit, 23 over 7, 5 uA at 1.8 V
+* divider, 0.25 of VDD: X and its sinks keep room at 1.62 V, pair B shifters still 0.2 V at the top
+XRD1 VDD rd1 VSS sky130_fd_pr__res_high_po w=1 l=36   $ 12 kOhm unit, 21 over 7, 5.4 uA at 1.8 V
 XRD2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD4 rd3 rd4 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
@@ -55,9 +55,7 @@ XRD17 rd16 rd17 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD18 rd17 rd18 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD19 rd18 rd19 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD20 rd19 rd20 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
-XRD21 rd20 rd21 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
-XRD22 rd21 rd22 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
-XRD23 rd22 vt VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
+XRD21 rd20 vt VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD24 vt rd24 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD25 rd24 rd25 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD26 rd25 rd26 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
@@ -94,13 +92,17 @@ XPS5 aS5 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 XCS5 VR1 IBIAS aS5 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XCI1
 
 * The load capacitor is the follower's dominant pole. With the pole on d instead, VR1 looked
-* inductive and Y3's followers rang with it at 60 to 240 MHz.
-XCV1 VR1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.25 pF, four make 5 pF, 36 ohm at 10 MHz
-XCV2 VR1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
-XCV3 VR1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
-XCV4 VR1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
+* inductive and Y3's followers rang with it at 60 to 240 MHz. The capacitor hangs from XRV, whose
+* zero near 55 MHz gives the loop its phase margin. Without it, d and VR1 act as two integrators
+* with no phase margin, and a load step set off a 20 to 90 MHz limit cycle at ss_hot and ff_hot.
+XRV VR1 vr1_damp VSS sky130_fd_pr__res_high_po w=4 l=6   $ 590 ohm, 36 deg of phase margin or more at every corner and load, 400 to 830 ohm tried
+XCV1 vr1_damp VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.25 pF, four make 5 pF, 36 ohm at 10 MHz
+XCV2 vr1_damp VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
+XCV3 vr1_damp VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
+XCV4 vr1_damp VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches XCV1
 
 Cw_vr1 VR1 VSS 5f
 Cw_pb pb VSS 3f
 Cw_d d VSS 2f
+Cw_damp vr1_damp VSS 3f
 .ends bias

@@ -2,11 +2,18 @@
 .include bias.sp
 .include cal_sw.sp
 .include ddcc_in.sp
+.include ddcc_fold.sp
 .include ddcc_out.sp
 .include rgain.sp
 .include miller_buf.sp
 .include trim_dac.sp
 .include sa_comp.sp
+
+* conveyor input stage: the drawn core and its folds
+.subckt conveyor Y1 Y2 Y3 X OUTP OUTN IB VDD VSS
+Xcore Y1 Y2 Y3 X s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx VSS ddcc_in
+Xfold s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx X OUTP OUTN IB VDD VSS ddcc_fold
+.ends conveyor
 
 * amplifier with its trim, controls as analog pins
 .subckt kb_amp INP INN VREF IBIAS OUT CAL CALB HALF D0 D1 D2 D3 D4 D5 VDD VSS
@@ -14,7 +21,7 @@ Xsw INP INN yp yn CAL CALB VDD VSS cal_sw
 Xbias IBIAS vr1 ib_ddcc ib_out ib_buf ib_dac VDD VSS bias
 
 * INP on Y2 and INN on Y1 keep OUT in phase with INP
-Xin yn yp vr1 x outp outn ib_ddcc VDD VSS ddcc_in
+Xin yn yp vr1 x outp outn ib_ddcc VDD VSS conveyor
 Xout outp outn x z ib_out VDD VSS ddcc_out
 Xr x vr1 z OUT VSS rgain
 Xbuf VREF z OUT ib_buf VDD VSS miller_buf

@@ -29,6 +29,19 @@ def worst(values, low, high):
     return max(values, key=lambda item: badness(item[1]))
 
 
+def view_of(run, bench, drawn):
+    """"extracted CELL" when the bench's netlist holds a drawn cell, else "schematic"."""
+    folder = os.path.join(run, "spec", bench)
+    for corner in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+        path = os.path.join(folder, corner, "cells.spice")
+        if os.path.exists(path):
+            with open(path) as handle:
+                text = handle.read()
+            used = [cell for cell in drawn if f".subckt {cell} " in text]
+            return f"extracted {', '.join(used)}" if used else "schematic"
+    return "schematic"
+
+
 def limit_text(low, high, unit):
     parts = ([f">= {low}"] if low is not None else []) + ([f"<= {high}"] if high is not None else [])
     return " and ".join(parts) + (f" {unit}" if unit else "")
@@ -49,6 +62,10 @@ def main(argv):
             measured.setdefault(record["row"], []).append(
                 (record["where"], float(record["value"]), record["netlist"]))
 
+    # The run marks a row "schematic" whenever any cell is; name the drawn cells that its bench used.
+    drawn = [name[:-len(".spice")] for name in os.listdir(os.path.join(argv[1], "netlists"))
+             if name.endswith(".spice") and not name.endswith(".schematic.spice")]
+
     print("| row | bench | limit | tt | worst | where | view |")
     print("|---|---|---|---|---|---|---|")
     for name, (bench, low, high, unit, stretch) in rows.items():
@@ -63,6 +80,8 @@ def main(argv):
         typical_text = " to ".join(sorted({f"{min(typical):.4g}", f"{max(typical):.4g}"}, key=float)) \
             if typical else ""
         where, value, view = worst(values, low, high)
+        if view == "schematic":
+            view = view_of(argv[1], bench, drawn)
         print(f"| {label} | {bench} | {limit} | {typical_text} | {value:.4g} | {where} | {view} |")
     return 0
 

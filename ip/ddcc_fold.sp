@@ -1,0 +1,160 @@
+* ddcc_fold: the conveyor's folds, shifter loops, summing mirror and class-AB control
+.subckt ddcc_fold S1 S2 S3 SX W1 W2 W3 WX N1 N2 N3 NX Q1 Q2 Q3 QX X OUTP OUTN IB VDD VSS
+
+* bias from IB
+XNB1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit diode, 5 uA, wide for a low VDS at the fold sinks
+XNB2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XNB1
+XNP1 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, feeds the PMOS diode
+XNP2 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XNP1
+XPB1 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit diode, 5 uA, L=2 for ro
+XPB2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XPB1
+
+* fold cascode gate: a replica of the fold cascodes over a level resistor
+XPV1 vcg pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 5 uA
+XNG vcg vcg rl VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XFG at its density
+XRL rl VSS VSS sky130_fd_pr__res_high_po_1p41 l=110 $ fold level
+
+* wide-swing cascode gate for the summing mirror
+XNC1 vbc IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit sink
+XNC2 vbc IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XNC1
+XPC vbc vbc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sets vbc so XMR keeps 0.2 V and XMRC the rest at ff_hot
+
+* well lift
+* The lift current is (VDD - VSG)/R of a regular-Vt diode, so it is largest where the lvt |Vt| is
+* lowest (ff, 1.98 V) and smallest at ss_cold, where pair B's wells would otherwise run into VDD
+* while pair A's do not, and the two pairs' |Vt| would part.
+XLD pl pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular Vt, tracks VDD - |Vt|
+XRLD pl VSS VSS sky130_fd_pr__res_high_po_0p35 l=120 $ 5 uA at tt, 2.7 uA at ss_cold, 7.2 uA at ff_hot
+XWI1 W1 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies XLD
+XRW1 W1 S1 VSS sky130_fd_pr__res_high_po_1p41 l=257 $ 60 kOhm, lift 0.3 V at tt, 0.16 V at ss_cold, 0.43 V at ff_hot
+XWI2 W2 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1
+XRW2 W2 S2 VSS sky130_fd_pr__res_high_po_1p41 l=257 $ matches XRW1
+XWI3 W3 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1
+XRW3 W3 S3 VSS sky130_fd_pr__res_high_po_1p41 l=257 $ matches XRW1
+XWIx WX pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1
+XRWx WX SX VSS sky130_fd_pr__res_high_po_1p41 l=257 $ matches XRW1
+
+* level shifter on Y1
+XFK10 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK11 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK12 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFG1 d1 vcg N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
+XFI1 d1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node
+XCD1 d1 S1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
+XFS1 S1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, 0.25 V VSD left at ss_cold
+
+* level shifter on Y2
+XFK20 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK21 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK22 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFG2 d2 vcg N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
+XFI2 d2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node
+XCD2 d2 S2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
+XFS2 S2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, 0.25 V VSD left at ss_cold
+
+* level shifter on Y3
+XFK30 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK31 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK32 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFG3 d3 vcg N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
+XFI3 d3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node
+XCD3 d3 S3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
+XFS3 S3 d3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, 0.25 V VSD left at ss_cold
+
+* level shifter on X
+XFKx0 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFKx1 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFKx2 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFGx dx vcg NX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
+XFIx dx pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node
+XCDx dx SX sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
+XFSx SX dx VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, 0.25 V VSD left at ss_cold
+
+* pair device on Y1
+XPK10 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK11 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK12 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK13 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK14 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK15 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK16 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK17 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK18 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPG1 OUTN vcg Q1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, density of XNG
+
+* pair device on Y2
+XPK20 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK21 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK22 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK23 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK24 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK25 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK26 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK27 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK28 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPG2 sum vcg Q2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, density of XNG
+
+* pair device on Y3
+XPK30 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK31 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK32 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK33 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK34 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK35 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK36 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK37 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPK38 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPG3 OUTN vcg Q3 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, density of XNG
+
+* pair device on X
+XPKx0 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPKx1 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPKx2 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPKx3 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPKx4 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPKx5 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPKx6 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPKx7 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPKx8 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
+XPGx sum vcg QX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, density of XNG
+
+* summing mirror
+XML ml sum VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 47 uA, regular Vt so XMLC keeps its VSD at ff_hot and the mirror stays balanced
+XMLC sum vbc ml VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ cascode, L=1 for ro
+XMR mr sum VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ matches XML
+XMRC OUTP vbc mr VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ matches XMLC
+
+* floating class-AB control
+XAN1 OUTP vbn OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating nfet, matches XANR
+XAN2 OUTP vbn OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XAN1
+XAP1 OUTN vbp OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pfet, matches XAPR
+XAP2 OUTN vbp OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XAP1
+XSN1 vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
+XSN2 vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSN1
+XANR vbn vbn an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XAN
+XONR an an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of one ddcc_out nfet unit
+XOPR ap ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of one ddcc_out pfet unit
+XAPR vbp vbp ap VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XAP
+XSP1 vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit sink
+XSP2 vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XSP1
+
+* X loop compensation into the low-impedance cascode sources
+* The X node capacitance adds a zero to I_Z at 1/(2 pi R1 C), so these caps and the
+* Miller caps in ddcc_out were sized together with the gain peaking of the whole amplifier.
+XCA X mr sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, 0.6 pF gave 13.7 % overshoot at ss_hot
+XCB X Q3 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ matches XCA, on the OUTN side
+
+* estimated wire loads
+Cw_s1 S1 VSS 5f
+Cw_s2 S2 VSS 5f
+Cw_s3 S3 VSS 5f
+Cw_sx SX VSS 5f
+Cw_f1 Q1 VSS 4f
+Cw_f2 Q2 VSS 4f
+Cw_f3 Q3 VSS 4f
+Cw_fx QX VSS 4f
+Cw_sum sum VSS 6f
+Cw_outp OUTP VSS 8f
+Cw_outn OUTN VSS 8f
+Cw_x X VSS 6f
+.ends

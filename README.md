@@ -11,6 +11,11 @@ StrongARM comparator with a SystemVerilog SAR finds the code at power-up.
 
 Every analog block is a hand-written transistor netlist on the kit's devices. The SAR runs inside
 ngspice through d_cosim and Verilator, so the calibration rows are simulated on the whole circuit.
+The conveyor's matched core (`ddcc_in`: the four level-shifter followers, the pair units, their
+cascodes and degeneration resistors) is drawn by a Magic script from the kit's device generators,
+and the gain, bandwidth and THD rows run on its extracted netlist. Each group of devices that hangs
+from one shifter node sits in its own n-well, which `ddcc_fold` lifts above that node, so the
+pairs stay saturated with their inputs at -25 mV on the fastest, hottest corner.
 
 ## Block diagram
 
@@ -30,7 +35,7 @@ CLK, EN -->+-----------+                            +->|miller_buf|+--> OUT (2 p
            |  sar_cal  |<-- Q -- [ sa_comp: OUT against VREF ] <--+
            | (d_cosim) |--> DONE, TRIM0..TRIM5
            +-----------+
-IBIAS --> bias --> one current line a block, and VR1 = 0.42 V
+IBIAS --> bias --> one current line a block, and VR1 = VDD/4
 ```
 
 Pair B holds V(X) at V(Y3) + V(Y1) - V(Y2). Y3 senses R1's far end, so the current in R1 is
@@ -39,31 +44,32 @@ at VREF, so OUT = VREF + (R2/R1)(INP - INN) - R2 I_trim.
 
 ## Results
 
-Figures from one `signoff run signoff/kernelbridge.toml` on the schematic, at the typical corner
-and the worst of the four corners. A place without "sample" is the nominal netlist, and "sample N"
-is the mismatch draw of seed N. The table is printed by `python3 tools/results_table.py
-build/signoff/kernelbridge` from that run and pasted here. A row whose bench is not built yet,
-or that gave no value at one corner, shows the sign-off's message instead; the headroom figures
-at the other corners are in the design review.
+Figures from one `signoff run signoff/kernelbridge.toml`, at the typical corner and the worst of
+the four corners. Every bench that holds the conveyor runs on the extracted `ddcc_in` with the
+other cells as schematics, as the view column says. A place without "sample" is the nominal
+netlist, and "sample N" is the mismatch draw of seed N. The table is printed by `python3
+tools/results_table.py build/signoff/kernelbridge` from that run and pasted here. A row whose
+bench is not built yet shows the sign-off's message instead. `signoff run signoff/ddcc_in.toml`
+passes DRC and LVS of the drawn core (24,253 um2) and its `pair_linearity` row.
 
 | row | bench | limit | tt | worst | where | view |
 |---|---|---|---|---|---|---|
-| gain | ac | >= 17.7 and <= 18.3 dB | 18.02 | 16.63 | ff_hot vcm=0.0 | schematic |
-| bandwidth | ac | >= 10 MHz | 25.93 to 26.36 | 19.67 | ss_cold vcm=0.4 | schematic |
-| thd | thd | <= -55 dBc | -65.95 to -65.83 | -57.49 | ff_hot vcm=0.0 | schematic |
-| thd_stretch (stretch) | thd | <= -65 dBc | -65.95 to -65.83 | -57.49 | ff_hot vcm=0.0 | schematic |
-| cmrr | cmrr | >= 60 dB | 66.76 to 102.8 | 37.42 | ff_hot vcm=0.0 sample 11 | schematic |
-| pretrim_offset (stretch) | offset_dc | <= 20 mV | 1.336 to 10.82 | 12.01 | ss_cold sample 3 | schematic |
-| offset | calibration | <= 1.5 mV | 0.0101 to 0.4369 | 0.4547 | ss_cold sample 1 | schematic |
-| cal_time | calibration | <= 16 us | 11.5 to 11.53 | 11.55 | ss_hot sample 5 | schematic |
-| trim_range | dac | >= 20 mV | 21.75 | 21.75 | tt | schematic |
-| supply_current | idd | <= 1.2 mA | 0.8201 | 0.8201 | tt | schematic |
-| noise (stretch) | noise | <= 25 nV/rtHz | 116.3 | 130.1 | ss_hot | schematic |
-| function_tt | function | >= 17.7 and <= 18.3 dB | 18.03 | 18.03 | tt | schematic |
-| function | function | >= 17.7 and <= 18.3 dB | 18.03 | 17.85 | ff_hot | schematic |
-| ddcc_stability | loop_ddcc | >= 45 deg | 77.4 to 83.28 | 73.56 | ss_cold temp=-40 | schematic |
+| gain | ac | >= 17.7 and <= 18.3 dB | 18.01 to 18.03 | 17.91 | ff_hot vcm=0.0 | extracted ddcc_in |
+| bandwidth | ac | >= 10 MHz | 19.87 to 20.03 | 14.23 | ss_cold vcm=0.4 | extracted ddcc_in |
+| thd | thd | <= -55 dBc | -67.54 to -67.53 | -58.72 | ss_cold vcm=0.4 | extracted ddcc_in |
+| thd_stretch (stretch) | thd | <= -65 dBc | -67.54 to -67.53 | -58.72 | ss_cold vcm=0.4 | extracted ddcc_in |
+| cmrr | cmrr | >= 60 dB | 81.52 to 103.6 | 65.74 | ff_hot vcm=0.0 sample 3 | extracted ddcc_in |
+| pretrim_offset (stretch) | offset_dc | <= 20 mV | 0.5166 to 9.456 | 10.66 | ff_hot sample 4 | extracted ddcc_in |
+| offset | calibration | <= 1.5 mV | 0.1242 to 0.4384 | 0.4384 | tt sample 2 | extracted ddcc_in |
+| cal_time | calibration | <= 16 us | 11.5 | 11.51 | ff_hot sample 4 | extracted ddcc_in |
+| trim_range | dac | >= 20 mV | 21.77 | 21.75 | ss_cold | extracted ddcc_in |
+| supply_current | idd | <= 1.2 mA | 0.8302 | 0.8302 | tt | extracted ddcc_in |
+| noise (stretch) | noise | <= 25 nV/rtHz | 127.2 | 144.4 | ss_hot | extracted ddcc_in |
+| function_tt | function | >= 17.7 and <= 18.3 dB | 18.02 | 18.02 | tt | extracted ddcc_in |
+| function | function | >= 17.7 and <= 18.3 dB | 18.02 | 18.05 | ss_cold | extracted ddcc_in |
+| ddcc_stability | loop_ddcc | >= 45 deg | 70.07 to 71.19 | 70.07 | tt temp=-40 | extracted ddcc_in |
 | buffer_stability | loop_buf | >= 45 deg | 60.09 to 69.31 | 50.6 | ff_hot temp=125 | schematic |
-| startup | startup | <= 5 us | 0.0415 | 0.2052 | ss_cold | schematic |
+| startup | startup | <= 5 us | 0.3079 | 0.4871 | ss_cold | extracted ddcc_in |
 | model_agreement | model | <= 1 LSB | there is no [[bench]] named model yet | | | |
 | model_bench | model_tb | <= 0 | there is no [[bench]] named model_tb yet | | | |
 | reset_test | reset_tb | <= 0 | 0 | 0 | tt | configured |
@@ -73,15 +79,21 @@ at the other corners are in the design review.
 | flow_hold_fast | flow | >= 0 ns | there is no [[bench]] named flow yet | | | |
 | flow_derate | flow | >= 5 % | there is no [[bench]] named flow yet | | | |
 | flow_violations | flow | <= 0 | there is no [[bench]] named flow yet | | | |
-| shifter_headroom | op_ddcc | >= 150 mV | 2 of 8 runs gave no value: at ff_hot vcm=0.0, no line 'shifter_vsd_min_mv = number' was printed (only: none) | | | |
-| fold_headroom | op_ddcc | >= 100 mV | 2 of 8 runs gave no value: at ff_hot vcm=0.0, no line 'fold_vds_min_mv = number' was printed (only: none) | | | |
+| shifter_headroom | op_ddcc | >= 150 mV | 516.7 to 516.8 | 225.5 | ss_cold vcm=0.0 | extracted ddcc_in |
+| fold_headroom | op_ddcc | >= 100 mV | 133.9 | 130.3 | ff_hot vcm=0.4 | extracted ddcc_in |
+| stack_saturation | op_ddcc | >= 20 mV | 45.74 to 54.65 | 22.87 | ff_hot vcm=0.0 | extracted ddcc_in |
+| x_saturation | op_ddcc | >= 20 mV | 105.4 | 29.18 | ss_hot vcm=0.4 | extracted ddcc_in |
+| gain_mismatch | cmrr | >= 17.7 and <= 18.3 dB | 17.9 to 18.14 | 17.8 | ff_hot vcm=0.0 sample 6 | extracted ddcc_in |
 | buffer_tail | op_buf | >= 150 mV | 261.8 | 194.4 | ss_cold | schematic |
-| z_copy | zcopy | <= 0.3 % | 0.1952 | 0.7316 | ff_hot | schematic |
-| z_copy_stress (stretch) | zcopy | <= 0.3 % | 0.4422 | 2.19 | ss_hot | schematic |
-| pair_match | ddcc_gm | <= 0.3 % | 0.2112 to 0.2147 | 14.89 | ff_hot vcm=0.0 | schematic |
-| cal_residual | calibration | <= 1.0 LSB | 0.0144 to 0.6197 | 0.645 | ss_cold sample 1 | schematic |
-| step_ring | step | <= 1 mV | 0 | 0 | tt | schematic |
-| vr1_step | vr1 | <= 10 mV | 0.8985 | 18.37 | ss_hot | schematic |
+| z_copy | zcopy | <= 0.3 % | 0.1315 | 0.256 | ss_hot | extracted ddcc_in |
+| z_copy_stress (stretch) | zcopy | <= 0.3 % | 0.5277 | 2.631 | ss_hot | extracted ddcc_in |
+| pair_match | ddcc_gm | <= 0.3 % | 0.1391 to 0.3298 | 1.277 | ff_hot vcm=0.0 | extracted ddcc_in |
+| cal_residual | calibration | <= 1.0 LSB | 0.1762 to 0.6219 | 0.6219 | tt sample 2 | extracted ddcc_in |
+| step_ring | step | <= 1 mV | 0 | 0.003 | ss_hot | extracted ddcc_in |
+| step_overshoot | step | <= 10 % | 0.6048 | 1.529 | ff_hot | extracted ddcc_in |
+| step_settle | step | <= 200 ns | 83.3 | 208.3 | ss_cold | extracted ddcc_in |
+| enable_after_ramp | enable_after_ramp | <= 1.5 mV |  | 0.3862 | ss_cold sample 4 | extracted ddcc_in |
+| vr1_step | vr1 | <= 10 mV | 0.9078 | 1.237 | ss_hot | schematic |
 | comparator_decisions | comp | <= 0 | 0 | 0 | tt | schematic |
 | dac_dnl | dac_blk | <= 0.5 LSB | 0.04979 | 0.106 | ss_cold | schematic |
 | sar_search | reset_tb | <= 0 | 0 | 0 | tt | configured |
@@ -98,7 +110,7 @@ It also needs ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys and th
 
 ```
 make demo    # builds the SAR library, calibrates, then amplifies a 100 kHz tone at tt
-make test    # unit tests, SAR lint, then signoff run on every configuration in signoff/
+make test    # draws ddcc_in, unit tests, SAR lint, then signoff run on every configuration in signoff/
 ```
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
@@ -139,10 +151,11 @@ bench at tt on the nominal schematic.
 
 | folder | contents |
 |---|---|
-| `ip/` | one subcircuit a file: `bias`, `ddcc_in`, `ddcc_out`, `rgain`, `miller_buf`, `trim_dac`, `sa_comp`, `cal_sw`, and the parent `kernelbridge.sp` |
+| `ip/` | one subcircuit a file: `bias`, `ddcc_in`, `ddcc_fold`, `ddcc_out`, `rgain`, `miller_buf`, `trim_dac`, `sa_comp`, `cal_sw`, and the parent `kernelbridge.sp` |
+| `layout/` | `ddcc_in.tcl`, the Magic script that draws the core (`make layout`), and `plot.py` for its picture |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper `sar_cosim.sv` |
 | `benches/` | ngspice decks, one a figure group |
 | `tools/` | `measure.py` (THD, settling, trim code from waveforms) and `results_table.py` |
-| `signoff/` | `kernelbridge.toml`, the locked limits and `pending` |
-| `doc/` | `design_review.rst` and `design_notes.rst` |
-| `tests/` | tests of the measurement code |
+| `signoff/` | `kernelbridge.toml`, `ddcc_in.toml` (DRC, LVS and one row on the drawn core), the locked limits and `pending` |
+| `doc/` | `design_review.rst`, `design_notes.rst` and a picture of the drawn core |
+| `tests/` | tests of the measurement code, and in `faults/` the planted bugs that sign-off must catch |
