@@ -197,11 +197,11 @@ cascode. At 150/0.7 the units kept -2 mV at ff_hot, at 150/0.35 the cascodes kep
 
 At 125 C the X loop's DC gain is 44 to 48 dB (``loop_ddcc``, schematic), which alone leaves a
 follow error of 0.4 to 0.6 %. Most of the rest at ff_hot with vcm = 0 is the pair units' output
-conductance with 23 mV of room. So ``pair_match`` stays at 1.28 % there, 0.35 % at vcm = 0.4, and
+conductance with 23 mV of room. So ``pair_match`` stays at 1.28 % there, 0.36 % at vcm = 0.4, and
 0.33 to 0.38 % at tt and ss_hot with vcm = 0, against 0.3 % (``ddcc_gm``, nominal, extracted
 ``ddcc_in``). It is listed in ``signoff/pending`` as out of reach with this topology. The gain, CMRR
 and gain-over-seeds rows, which the follow error feeds, are met at every corner: gain 17.91 dB at
-worst, CMRR 65.7 dB on the worst of 16 seeds, and every seed's gain between 17.80 and 18.14 dB
+worst, CMRR 65.8 dB on the worst of 16 seeds, and every seed's gain between 17.80 and 18.14 dB
 (``ac`` and ``cmrr``, extracted ``ddcc_in``).
 
 The summing mirror held an X-loop offset at ff_hot
@@ -255,6 +255,18 @@ units went from 8/1 to 16/2 um, four times the area at the same W/L, and the gai
 spread by sigma 0.125 dB. The ``gain_mismatch`` row holds every seed of the CMRR run to the
 specification's gain limits.
 
+The class-AB replica no longer matched the output units
+-------------------------------------------------------
+
+When the output units of ``ddcc_out`` went from 8/1 to 16/2 um, the replicas in ``ddcc_fold``
+(XONR and XOPR) that set their idle current stayed at 8/1, found by reading the change afterwards.
+The two have the same W/L but not the same threshold, so the idle current was set by an accident
+of the model: 8.7 uA a unit at tt and 3.1 uA at ss_cold, against 7.7 and 2.1 uA with a matched 16/2
+replica (``op_ddcc`` operating point, vcm = 0.4, nominal, extracted ``ddcc_in``). With a matched replica
+THD at ss_cold rose to -56.1 dBc, and a 12/2 replica put ``z_copy`` at 0.300 % at ss_hot. The replicas
+are now 14/2, 7/8 of a unit, which gives 8.8 uA a unit at tt, -57.0 dBc and 0.270 % (``thd`` and
+``zcopy``, nominal, extracted ``ddcc_in``).
+
 Less X compensation gave 13.7 % overshoot
 -----------------------------------------
 
@@ -268,7 +280,7 @@ at least 13 MHz.
 Slow tail at ss_cold
 --------------------
 
-``step`` at ss_cold settles to 0.1 % in 208 ns against the 200 ns row (extracted ``ddcc_in``; 210 ns
+``step`` at ss_cold settles to 0.1 % in 213 ns against the 200 ns row (extracted ``ddcc_in``; 210 ns
 on the schematic). OUT is
 1.07 mV off its final value 100 ns after the step and 0.46 mV at 200 ns, a tail with a time
 constant of 60 to 70 ns. The first core settled in 52 ns there. A 10 pF ideal capacitor from each

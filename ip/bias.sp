@@ -56,13 +56,13 @@ XRD18 rd17 rd18 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD19 rd18 rd19 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD20 rd19 rd20 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD21 rd20 vt VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
-XRD24 vt rd24 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
+XRD22 vt rd22 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
+XRD23 rd22 rd23 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
+XRD24 rd23 rd24 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD25 rd24 rd25 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD26 rd25 rd26 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 XRD27 rd26 rd27 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
-XRD28 rd27 rd28 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
-XRD29 rd28 rd29 VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
-XRD30 rd29 VSS VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
+XRD28 rd27 VSS VSS sky130_fd_pr__res_high_po w=1 l=36   $ matches XRD1
 
 * replica level shift: G sits one VGS of XM1 above the tap
 XPR1 aR1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XPI1

@@ -107,16 +107,22 @@ def run_thd(folder):
     print(f"out_vpp = {2 * fundamental:.4f}")
 
 
-def run_calibration(folder):
-    names = ["v(out)", "v(vref)", "v(done)", "v(vdd)"] + TRIM_PINS
-    time, columns = read_wrdata(os.path.join(folder, "calibration.dat"), names)
+def report_calibration(time, columns, enable):
+    """Offset, residual, settling and DONE time of a calibration that starts at enable."""
     error = columns["v(out)"] - columns["v(vref)"]
-    settle, done_at = settle_time(time, columns["v(out)"], columns["v(done)"], 1e-6, 4e-3)
+    settle, done_at = settle_time(time, columns["v(out)"], columns["v(done)"], enable, 4e-3)
     print(f"offset_mv = {abs(error[-1]) * 1e3 / GAIN:.4f}")
     print(f"residual_lsb = {abs(error[-1]) * 1e3 / OUTPUT_LSB_MV:.4f}")
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"done_us = {done_at * 1e6:.4f}")
     print(f"code = {trim_code(columns)}")
+    return done_at
+
+
+def run_calibration(folder):
+    names = ["v(out)", "v(vref)", "v(done)", "v(vdd)"] + TRIM_PINS
+    time, columns = read_wrdata(os.path.join(folder, "calibration.dat"), names)
+    report_calibration(time, columns, 1e-6)
 
 
 def rise_time(time, value, threshold):
@@ -131,15 +137,9 @@ def run_enable_after_ramp(folder):
     names = ["v(out)", "v(vref)", "v(done)", "v(vdd)", "v(en)"] + TRIM_PINS
     time, columns = read_wrdata(os.path.join(folder, "enable_after_ramp.dat"), names)
     enable = rise_time(time, columns["v(en)"], columns["v(vdd)"][-1] / 2)
-    error = columns["v(out)"] - columns["v(vref)"]
-    settle, done_at = settle_time(time, columns["v(out)"], columns["v(done)"], enable, 4e-3)
-    if done_at <= 0:
+    if report_calibration(time, columns, enable) <= 0:
         raise MeasureError("done was high before enable")
-    print(f"offset_mv = {abs(error[-1]) * 1e3 / GAIN:.4f}")
-    print(f"settle_us = {settle * 1e6:.4f}")
-    print(f"done_us = {done_at * 1e6:.4f}")
     print(f"enable_us = {enable * 1e6:.4f}")
-    print(f"code = {trim_code(columns)}")
 
 
 def run_function(folder):

@@ -55,21 +55,21 @@ passes DRC and LVS of the drawn core (24,253 um2) and its `pair_linearity` row.
 | row | bench | limit | tt | worst | where | view |
 |---|---|---|---|---|---|---|
 | gain | ac | >= 17.7 and <= 18.3 dB | 18.01 to 18.03 | 17.91 | ff_hot vcm=0.0 | extracted ddcc_in |
-| bandwidth | ac | >= 10 MHz | 19.87 to 20.03 | 14.23 | ss_cold vcm=0.4 | extracted ddcc_in |
-| thd | thd | <= -55 dBc | -67.54 to -67.53 | -58.72 | ss_cold vcm=0.4 | extracted ddcc_in |
-| thd_stretch (stretch) | thd | <= -65 dBc | -67.54 to -67.53 | -58.72 | ss_cold vcm=0.4 | extracted ddcc_in |
-| cmrr | cmrr | >= 60 dB | 81.52 to 103.6 | 65.74 | ff_hot vcm=0.0 sample 3 | extracted ddcc_in |
-| pretrim_offset (stretch) | offset_dc | <= 20 mV | 0.5166 to 9.456 | 10.66 | ff_hot sample 4 | extracted ddcc_in |
-| offset | calibration | <= 1.5 mV | 0.1242 to 0.4384 | 0.4384 | tt sample 2 | extracted ddcc_in |
+| bandwidth | ac | >= 10 MHz | 20.69 to 20.87 | 12.57 | ss_cold vcm=0.4 | extracted ddcc_in |
+| thd | thd | <= -55 dBc | -66.12 to -66.11 | -56.98 | ss_cold vcm=0.4 | extracted ddcc_in |
+| thd_stretch (stretch) | thd | <= -65 dBc | -66.12 to -66.11 | -56.98 | ss_cold vcm=0.4 | extracted ddcc_in |
+| cmrr | cmrr | >= 60 dB | 81.52 to 103.6 | 65.76 | ff_hot vcm=0.0 sample 3 | extracted ddcc_in |
+| pretrim_offset (stretch) | offset_dc | <= 20 mV | 0.507 to 9.437 | 10.64 | ff_hot sample 4 | extracted ddcc_in |
+| offset | calibration | <= 1.5 mV | 0.1145 to 0.4288 | 0.4911 | ss_cold sample 4 | extracted ddcc_in |
 | cal_time | calibration | <= 16 us | 11.5 | 11.51 | ff_hot sample 4 | extracted ddcc_in |
-| trim_range | dac | >= 20 mV | 21.77 | 21.75 | ss_cold | extracted ddcc_in |
-| supply_current | idd | <= 1.2 mA | 0.8302 | 0.8302 | tt | extracted ddcc_in |
+| trim_range | dac | >= 20 mV | 21.77 | 21.76 | ss_hot | extracted ddcc_in |
+| supply_current | idd | <= 1.2 mA | 0.8316 | 0.8316 | tt | extracted ddcc_in |
 | noise (stretch) | noise | <= 25 nV/rtHz | 127.2 | 144.4 | ss_hot | extracted ddcc_in |
 | function_tt | function | >= 17.7 and <= 18.3 dB | 18.02 | 18.02 | tt | extracted ddcc_in |
 | function | function | >= 17.7 and <= 18.3 dB | 18.02 | 18.05 | ss_cold | extracted ddcc_in |
-| ddcc_stability | loop_ddcc | >= 45 deg | 70.07 to 71.19 | 70.07 | tt temp=-40 | extracted ddcc_in |
+| ddcc_stability | loop_ddcc | >= 45 deg | 68.66 to 70.3 | 68.66 | tt temp=-40 | extracted ddcc_in |
 | buffer_stability | loop_buf | >= 45 deg | 60.09 to 69.31 | 50.6 | ff_hot temp=125 | schematic |
-| startup | startup | <= 5 us | 0.3079 | 0.4871 | ss_cold | extracted ddcc_in |
+| startup | startup | <= 5 us | 0.3154 | 0.4886 | ss_cold | extracted ddcc_in |
 | model_agreement | model | <= 1 LSB | there is no [[bench]] named model yet | | | |
 | model_bench | model_tb | <= 0 | there is no [[bench]] named model_tb yet | | | |
 | reset_test | reset_tb | <= 0 | 0 | 0 | tt | configured |
@@ -81,18 +81,18 @@ passes DRC and LVS of the drawn core (24,253 um2) and its `pair_linearity` row.
 | flow_violations | flow | <= 0 | there is no [[bench]] named flow yet | | | |
 | shifter_headroom | op_ddcc | >= 150 mV | 516.7 to 516.8 | 225.5 | ss_cold vcm=0.0 | extracted ddcc_in |
 | fold_headroom | op_ddcc | >= 100 mV | 133.9 | 130.3 | ff_hot vcm=0.4 | extracted ddcc_in |
-| stack_saturation | op_ddcc | >= 20 mV | 45.74 to 54.65 | 22.87 | ff_hot vcm=0.0 | extracted ddcc_in |
-| x_saturation | op_ddcc | >= 20 mV | 105.4 | 29.18 | ss_hot vcm=0.4 | extracted ddcc_in |
+| stack_saturation | op_ddcc | >= 20 mV | 45.74 to 54.62 | 22.87 | ff_hot vcm=0.0 | extracted ddcc_in |
+| x_saturation | op_ddcc | >= 20 mV | 102.4 | 29.43 | ss_hot vcm=0.4 | extracted ddcc_in |
 | gain_mismatch | cmrr | >= 17.7 and <= 18.3 dB | 17.9 to 18.14 | 17.8 | ff_hot vcm=0.0 sample 6 | extracted ddcc_in |
 | buffer_tail | op_buf | >= 150 mV | 261.8 | 194.4 | ss_cold | schematic |
-| z_copy | zcopy | <= 0.3 % | 0.1315 | 0.256 | ss_hot | extracted ddcc_in |
-| z_copy_stress (stretch) | zcopy | <= 0.3 % | 0.5277 | 2.631 | ss_hot | extracted ddcc_in |
-| pair_match | ddcc_gm | <= 0.3 % | 0.1391 to 0.3298 | 1.277 | ff_hot vcm=0.0 | extracted ddcc_in |
-| cal_residual | calibration | <= 1.0 LSB | 0.1762 to 0.6219 | 0.6219 | tt sample 2 | extracted ddcc_in |
+| z_copy | zcopy | <= 0.3 % | 0.1061 | 0.2702 | ss_hot | extracted ddcc_in |
+| z_copy_stress (stretch) | zcopy | <= 0.3 % | 0.4308 | 2.28 | ss_hot | extracted ddcc_in |
+| pair_match | ddcc_gm | <= 0.3 % | 0.1407 to 0.3315 | 1.284 | ff_hot vcm=0.0 | extracted ddcc_in |
+| cal_residual | calibration | <= 1.0 LSB | 0.1624 to 0.6082 | 0.6965 | ss_cold sample 4 | extracted ddcc_in |
 | step_ring | step | <= 1 mV | 0 | 0.003 | ss_hot | extracted ddcc_in |
-| step_overshoot | step | <= 10 % | 0.6048 | 1.529 | ff_hot | extracted ddcc_in |
-| step_settle | step | <= 200 ns | 83.3 | 208.3 | ss_cold | extracted ddcc_in |
-| enable_after_ramp | enable_after_ramp | <= 1.5 mV |  | 0.3862 | ss_cold sample 4 | extracted ddcc_in |
+| step_overshoot | step | <= 10 % | 1.551 | 2.155 | ff_hot | extracted ddcc_in |
+| step_settle | step | <= 200 ns | 83.75 | 213.1 | ss_cold | extracted ddcc_in |
+| enable_after_ramp | enable_after_ramp | <= 1.5 mV |  | 0.4911 | ss_cold sample 4 | extracted ddcc_in |
 | vr1_step | vr1 | <= 10 mV | 0.9078 | 1.237 | ss_hot | schematic |
 | comparator_decisions | comp | <= 0 | 0 | 0 | tt | schematic |
 | dac_dnl | dac_blk | <= 0.5 LSB | 0.04979 | 0.106 | ss_cold | schematic |
