@@ -143,11 +143,11 @@ LSB of trim. After three settling cycles, six trials run MSB first. A trial bit 
 CLK edge, the comparator decides while CLK is low, and the bit is kept on the next rise if OUT is
 still above VREF. Because HALF shifts every trial by half an LSB, the truncating search ends on
 the nearest code. DONE then rises, CAL and HALF fall, and the code stays frozen until EN falls.
-DONE rises 11.50 us after EN (`calibration` bench, `done_us`, tt, seeds 1 to 6, schematic).
+DONE rises 11.50 us after EN (`calibration` bench, `done_us`, tt, seeds 1 to 6, extracted `ddcc_in`).
 
 One output LSB is 5.59 mV, or 0.70 mV referred to the input, and the span referred to the input is
-+22.4 mV at code 0 and -21.7 mV at code 63. HALF moves OUT by 0.47 LSB. These come from the `dac`
-bench at tt on the nominal schematic.
++22.4 mV at code 0 and -21.8 mV at code 63. HALF moves OUT by 0.47 LSB. These come from the `dac`
+bench at tt on the nominal netlist with the extracted `ddcc_in`.
 
 ## Repository
 
