@@ -115,7 +115,7 @@ make test    # draws ddcc_in, unit tests, SAR lint, then signoff run on every co
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores, `bash .ci/run` took 14 minutes, most of it in the whole-circuit
+On a fresh clone with 8 cores, `bash .ci/run` took 14 to 16 minutes, most of it in the whole-circuit
 calibration transients.
 
 ## Ports
