@@ -149,6 +149,60 @@ One output LSB is 5.59 mV, or 0.70 mV referred to the input, and the span referr
 +22.4 mV at code 0 and -21.8 mV at code 63. HALF moves OUT by 0.47 LSB. These come from the `dac`
 bench at tt on the nominal netlist with the extracted `ddcc_in`.
 
+## Real-number model
+
+`model/kernelbridge_model.sv` models the amplifier, the trim DAC and the comparator in real
+numbers around the SAR, which it instantiates unchanged from `rtl/sar_cal.sv`. It runs in Icarus
+(`iverilog -g2012`) and has no continuous-time construct. With c the trim code and c32 the mid
+code 100000, the settled output is
+
+```
+OUT = VREF + vos_out + sum over k of (c_k - c32_k) * bit_step_k + G * (INP - INN)   CAL low
+OUT = VREF + vos_out + sum over k of (c_k - c32_k) * bit_step_k + cal_step          CAL high
+```
+
+because CAL shorts the inputs and turns on HALF. OUT follows the settled value through one pole.
+It is stepped at every CLK edge and at every change of the settled value, by exp(-dt/tau) over the
+time since the last step, which is exact for inputs that only move at those events. The
+comparator compares OUT with VREF on the falling edge of CLK while `cmp_en` is high and holds its
+answer until the next fall.
+
+The parameters are real input ports of the model, so one simulation can calibrate many parameter
+sets. Every offset and step is taken at OUT.
+
+| parameter | unit | meaning |
+|---|---|---|
+| `gain` | V/V | differential gain G |
+| `pole_hz` | Hz | the closed-loop pole |
+| `vref` | V | reference, 0.8 V unless set |
+| `vos_out_mv` | mV | OUT - VREF with the inputs at rest, CAL low and code 32 |
+| `cal_step_mv` | mV | change of OUT when CAL rises at code 32 (the HALF cell and the input switches), about +0.5 LSB |
+| `bit_step0_mv` to `bit_step5_mv` | mV | OUT with only bit k set less OUT at code 0, negative |
+| `comp_offset_mv` | mV | OUT - VREF at which the comparator's decision flips |
+
+The residual that the model's tools report is (OUT - VREF)/G after DONE, in mV at the input.
+`model/model_run.sv` runs one calibration with every parameter given as a plusarg (the command is
+on its first line) and prints `model_code`, `model_residual_mv` and `model_done_us`. A missing
+plusarg other than `+vref` stops the run with an error.
+
+The `model_tb` bench (`bash benches/model_tb.sh`) checks the model and the SAR together. Its
+expected codes come from its own sums of the bit steps. It places offsets a quarter LSB either
+side of code boundaries, at both ends of the span, with an ideal and a mismatched DAC and with
+comparator offsets, and drives offsets beyond the span both ways. It also drops EN in the middle
+of a search, holds an input during calibration and checks the gain and the pole after DONE. DONE
+must rise on the twelfth rising CLK edge after EN. The bench prints `failures`, with `done_us` and
+`worst_residual_mv` beside it.
+
+`make yield` gives the calibration yield of the model. It reads `model/spreads.csv`, with the
+columns `corner,parameter,mean,sigma,samples,source` and one row for each corner and parameter.
+For each corner it draws 1,000 parameter sets as independent Gaussians (numpy's `default_rng`,
+seeded from the corner's name), calibrates them in one Icarus run (`model/model_yield.sv`) and
+writes `model/yield.txt`. That file holds, for each corner, the yield against the 1.5 mV offset
+limit, the worst residual and its seed, the histogram of final codes and every failing seed with
+its parameters. Its header describes the format. `SPREADS`, `YIELD` and `SEEDS` override the
+inputs, for example `make yield SPREADS=tests/cases/spreads_example.csv YIELD=build/yield.txt`
+on the made-up spreads that the tests use.
+
 ## Repository
 
 | folder | contents |
@@ -156,8 +210,9 @@ bench at tt on the nominal netlist with the extracted `ddcc_in`.
 | `ip/` | one subcircuit a file: `bias`, `ddcc_in`, `ddcc_fold`, `ddcc_out`, `rgain`, `miller_buf`, `trim_dac`, `sa_comp`, `cal_sw`, and the parent `kernelbridge.sp` |
 | `layout/` | `ddcc_in.tcl`, the Magic script that draws the core (`make layout`), and `plot.py` for its picture |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper `sar_cosim.sv` |
-| `benches/` | ngspice decks, one a figure group |
-| `tools/` | `measure.py` (THD, settling, trim code from waveforms) and `results_table.py` |
+| `model/` | the real-number model `kernelbridge_model.sv`, `model_run.sv` for one calibration and `model_yield.sv` for `make yield` |
+| `benches/` | ngspice decks, one a figure group, and the Icarus benches `reset_tb` and `model_tb` |
+| `tools/` | `measure.py` (THD, settling, trim code from waveforms), `results_table.py` and `yield.py` |
 | `signoff/` | `kernelbridge.toml`, `ddcc_in.toml` (DRC, LVS and one row on the drawn core), the locked limits and `pending` |
 | `doc/` | `design_review.rst`, `design_notes.rst` and a picture of the drawn core |
-| `tests/` | tests of the measurement code, and in `faults/` the planted bugs that sign-off must catch |
+| `tests/` | tests of the measurement code and the yield tool, example inputs in `cases/`, and in `faults/` the planted bugs that sign-off must catch |
