@@ -62,7 +62,7 @@ module model_run;
     $display("model_code = %0d", trim);
     $display("model_residual_mv = %.6f", (out - vref) / gain * 1.0e3);
     $display("model_done_us = %.3f", (done_at - enable_at) * 1.0e-3);
-    $finish;
+    $finish(0);
   end
 
 endmodule
