@@ -7,7 +7,7 @@ SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit lint signoff cosim clean-cosim
+.PHONY: setup demo test unit lint signoff cosim clean-cosim flow
 
 # Python packages that tools/measure.py and the tests import, then the SAR library
 setup: cosim
@@ -59,6 +59,10 @@ build/layout/ddcc_in.gds: layout/ddcc_in.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(CURDIR)/layout/ddcc_in.tcl </dev/null >magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	test -s $@
+
+# the SAR through the kit's ORFS flow to a routed block, timed at its slow and fast corners
+flow:
+	bash flow/run.sh
 
 lint:
 	verilator --lint-only -Wall --top-module sar_cosim $(SAR_RTL)
