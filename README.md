@@ -105,12 +105,13 @@ What is not met yet, and every part not built yet, is listed with its reason in
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
 judges every row of the specification, and only a run that ends in SIGNOFF PASS is signed off.
-It also needs ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys and the sky130A kit at
-`$PDK_ROOT`.
+It also needs ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts at `$FLOW_HOME`, KLayout and the sky130A kit at `$PDK_ROOT`.
 
 ```
 make demo    # builds the SAR library, calibrates, then amplifies a 100 kHz tone at tt
 make test    # draws ddcc_in, unit tests, SAR lint, then signoff run on every configuration in signoff/
+make flow    # the SAR through the kit's OpenROAD flow to a routed block, then its slack at both corners
 ```
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
@@ -149,6 +150,32 @@ One output LSB is 5.59 mV, or 0.70 mV referred to the input, and the span referr
 +22.4 mV at code 0 and -21.8 mV at code 63. HALF moves OUT by 0.47 LSB. These come from the `dac`
 bench at tt on the nominal netlist with the extracted `ddcc_in`.
 
+## SAR layout flow
+
+`make flow` (or `bash flow/run.sh`) takes `rtl/sar_cal.sv` through the kit's stock OpenROAD flow
+scripts on sky130hd, from synthesis to the routed and filled block, and stops before the flow's own
+LVS. The block is 50 by 50 um, with 927 um2 of cells at 62 % utilisation. The flow repairs timing
+after the clock tree at two corners, and the routed block is then timed with OpenSTA at each corner
+alone, on the extracted parasitics, with a 5 % derate early and late on cells and nets. Everything
+the flow writes goes under `build/flow/`.
+
+| corner | Liberty | setup slack | hold slack |
+|---|---|---|---|
+| slow | ss, 1.60 V, 100 C | 8.99 ns | 0.631 ns |
+| fast | ff, 1.95 V, -40 C | 9.69 ns | 0.159 ns |
+
+The kit has no 1.62 V, 1.98 V or 125 C view. The slow file is the hottest ss one at or below
+1.62 V, and the fast file has the kit's highest ff supply, 30 mV short of 1.98 V. The detailed
+router ends with 0 violations. The figures are from `bash flow/run.sh` on commit
+c6b418d, which took 50 s on 2 cores.
+
+The constraints in `flow/constraint.sdc` follow the calibration timing above. The clock is the real
+1 MHz CLK. Q is given from half a period to half a period plus 100 ns after the rising edge, because
+the comparator decides after CLK falls. The outputs get 20 ns after the rising edge, much less than
+the 300 ns that the amplifier's settling leaves before the next decision. EN is asynchronous, so it
+only has a 10 ns bound on its reset tree, and that bound is the worst setup path at both corners.
+The worst hold path is the EN synchroniser's second flop at the fast corner.
+
 ## Repository
 
 | folder | contents |
@@ -156,6 +183,7 @@ bench at tt on the nominal netlist with the extracted `ddcc_in`.
 | `ip/` | one subcircuit a file: `bias`, `ddcc_in`, `ddcc_fold`, `ddcc_out`, `rgain`, `miller_buf`, `trim_dac`, `sa_comp`, `cal_sw`, and the parent `kernelbridge.sp` |
 | `layout/` | `ddcc_in.tcl`, the Magic script that draws the core (`make layout`), and `plot.py` for its picture |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper `sar_cosim.sv` |
+| `flow/` | the OpenROAD flow for the SAR: `run.sh` (`make flow`), its configuration, constraints and timing script |
 | `benches/` | ngspice decks, one a figure group |
 | `tools/` | `measure.py` (THD, settling, trim code from waveforms) and `results_table.py` |
 | `signoff/` | `kernelbridge.toml`, `ddcc_in.toml` (DRC, LVS and one row on the drawn core), the locked limits and `pending` |
