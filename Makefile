@@ -7,7 +7,7 @@ SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit lint signoff cosim clean-cosim yield
+.PHONY: setup demo test unit lint signoff cosim clean-cosim yield flow
 
 # Python packages that tools/measure.py and the tests import, then the SAR library
 setup: cosim
@@ -67,6 +67,10 @@ SEEDS ?= 1000
 
 yield:
 	$(PYTHON) tools/yield.py --spreads $(SPREADS) --output $(YIELD) --seeds $(SEEDS)
+
+# the SAR through the kit's ORFS flow to a routed block, timed at its slow and fast corners
+flow:
+	bash flow/run.sh
 
 lint:
 	verilator --lint-only -Wall --top-module sar_cosim $(SAR_RTL)
