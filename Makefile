@@ -28,26 +28,35 @@ signoff: setup
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-cosim: $(COSIM_DIR)/sar_cosim.so
+cosim: $(COSIM_DIR)/sar_cosim.so $(COSIM_DIR)/param_sequence.so
 
 # vlnggen picks up ./src/verilator_shim.cpp before its installed copy, so we build from a patched
 # copy. The patch keeps the Verilator context alive after set-up (the stock shim frees it) and turns
 # on random initial values (seed 1, or the deck's sim_args), so flops that miss reset show up.
 # vlnggen names the library after the first .v argument, and with .sv sources it comes out as .so.
-$(COSIM_DIR)/sar_cosim.so: $(SAR_RTL) Makefile
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)
-	cp -r $(NGSPICE_SCRIPTS)/src $(COSIM_DIR)/src
+# $(1): top module, $(2): sources
+define vlnggen_library
+	rm -rf $(COSIM_DIR)/$(1)
+	mkdir -p $(COSIM_DIR)/$(1)
+	cp -r $(NGSPICE_SCRIPTS)/src $(COSIM_DIR)/$(1)/src
 	sed -i \
 	  -e 's/const std::unique_ptr<VerilatedContext> contextp{\(new VerilatedContext\)}/VerilatedContext *const contextp{\1}/' \
 	  -e 's/new Vlng{contextp\.get()}/new Vlng{contextp}/' \
 	  -e '/new VerilatedContext}/a\    contextp->randReset(2);\n    contextp->randSeed(1);\n    contextp->commandArgs(pinfo->sim_argc, const_cast<const char **>(pinfo->sim_argv));' \
-	  $(COSIM_DIR)/src/verilator_shim.cpp
-	grep -q 'new Vlng{contextp}' $(COSIM_DIR)/src/verilator_shim.cpp
-	grep -q 'randReset(2)' $(COSIM_DIR)/src/verilator_shim.cpp
-	cd $(COSIM_DIR) && ngspice -n vlnggen -- --x-initial unique --top-module sar_cosim \
-	  $(addprefix $(CURDIR)/,$(SAR_RTL)) </dev/null
-	mv "$$(find $(COSIM_DIR) -maxdepth 1 -name '*.so' | head -n 1)" $@
+	  $(COSIM_DIR)/$(1)/src/verilator_shim.cpp
+	grep -q 'new Vlng{contextp}' $(COSIM_DIR)/$(1)/src/verilator_shim.cpp
+	grep -q 'randReset(2)' $(COSIM_DIR)/$(1)/src/verilator_shim.cpp
+	cd $(COSIM_DIR)/$(1) && ngspice -n vlnggen -- --x-initial unique --top-module $(1) \
+	  $(addprefix $(CURDIR)/,$(2)) </dev/null
+	mv "$$(find $(COSIM_DIR)/$(1) -maxdepth 1 -name '*.so' | head -n 1)" $@
+endef
+
+$(COSIM_DIR)/sar_cosim.so: $(SAR_RTL) Makefile
+	$(call vlnggen_library,sar_cosim,$(SAR_RTL))
+
+# the parameter decks' stand-in for the SAR
+$(COSIM_DIR)/param_sequence.so: model/param_sequence.sv Makefile
+	$(call vlnggen_library,param_sequence,model/param_sequence.sv)
 
 # ddcc_in from the kit's generators, in Magic's batch mode (a few seconds)
 .PHONY: layout
@@ -74,6 +83,7 @@ flow:
 
 lint:
 	verilator --lint-only -Wall --top-module sar_cosim $(SAR_RTL)
+	verilator --lint-only -Wall --top-module param_sequence model/param_sequence.sv
 
 clean-cosim:
 	rm -rf $(COSIM_DIR)
