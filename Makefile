@@ -7,7 +7,7 @@ SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit lint signoff cosim clean-cosim yield flow
+.PHONY: setup demo test unit lint signoff cosim clean-cosim spreads yield flow
 
 # Python packages that tools/measure.py and the tests import, then the SAR library
 setup: cosim
@@ -73,6 +73,10 @@ build/layout/ddcc_in.gds: layout/ddcc_in.tcl
 SPREADS ?= model/spreads.csv
 YIELD ?= model/yield.txt
 SEEDS ?= 1000
+
+# the model's parameters over the schematic's mismatch samples, for make yield (about 30 minutes)
+spreads: setup layout
+	$(PYTHON) tools/spreads.py
 
 yield:
 	$(PYTHON) tools/yield.py --spreads $(SPREADS) --output $(YIELD) --seeds $(SEEDS)

@@ -171,12 +171,14 @@ def main():
     print(f"pretrim_params_mv = {abs(values['vos_out_mv']) / 7.943:.4f}")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
-    if os.environ.get("MODEL_PARTS") == "params":
-        return 0
 
     values["gain"], values["pole_hz"] = amplifier(folder)
     print(f"gain = {values['gain']:.4f}")
     print(f"pole_mhz = {values['pole_hz'] / 1e6:.3f}")
+
+    # make spreads needs the parameters alone
+    if os.environ.get("MODEL_PARTS") == "params":
+        return 0
 
     code, pretrim, residual = transistor_calibration(folder)
     print(f"pretrim_cal_mv = {abs(pretrim) / 7.943:.4f}")
