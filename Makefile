@@ -7,11 +7,12 @@ SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit lint signoff cosim clean-cosim
+.PHONY: setup demo test unit lint signoff cosim clean-cosim plots
 
-# Python packages that tools/measure.py and the tests import, then the SAR library
+# Python packages that tools/measure.py, tools/plots.py and the tests import, then the SAR library
 setup: cosim
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 
 # calibration, then the 100 kHz tone, whole circuit at tt
 demo: setup
@@ -48,6 +49,10 @@ $(COSIM_DIR)/sar_cosim.so: $(SAR_RTL) Makefile
 	cd $(COSIM_DIR) && ngspice -n vlnggen -- --x-initial unique --top-module sar_cosim \
 	  $(addprefix $(CURDIR)/,$(SAR_RTL)) </dev/null
 	mv "$$(find $(COSIM_DIR) -maxdepth 1 -name '*.so' | head -n 1)" $@
+
+# datasheet pictures in doc/plots from the sign-off run in build/signoff/kernelbridge
+plots:
+	$(PYTHON) tools/plots.py
 
 # ddcc_in from the kit's generators, in Magic's batch mode (a few seconds)
 .PHONY: layout

@@ -32,5 +32,9 @@ if gain_db > -100
   echo "gain_db = $&gain_db"
   echo "bw_mhz = $&bw"
 end
+
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat vdb(out)
 .endc
 .end

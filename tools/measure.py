@@ -14,15 +14,15 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     with open(path) as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no time column in the header")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no {scale} column in the header")
     columns = {}
     for name in names:
         if name not in header:
@@ -35,7 +35,7 @@ def read_wrdata(path, names):
     if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 16:
         raise MeasureError(f"{path}: too few or ragged rows")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {scale} does not increase")
     return data[:, 0], {name: data[:, index] for name, index in columns.items()}
 
 

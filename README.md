@@ -157,7 +157,7 @@ bench at tt on the nominal netlist with the extracted `ddcc_in`.
 | `layout/` | `ddcc_in.tcl`, the Magic script that draws the core (`make layout`), and `plot.py` for its picture |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper `sar_cosim.sv` |
 | `benches/` | ngspice decks, one a figure group |
-| `tools/` | `measure.py` (THD, settling, trim code from waveforms) and `results_table.py` |
+| `tools/` | `measure.py` (THD, settling, trim code from waveforms), `results_table.py`, and `plots.py`, which draws the datasheet plots from a sign-off run (`make plots`) |
 | `signoff/` | `kernelbridge.toml`, `ddcc_in.toml` (DRC, LVS and one row on the drawn core), the locked limits and `pending` |
-| `doc/` | `design_review.rst`, `design_notes.rst` and a picture of the drawn core |
+| `doc/` | `design_review.rst`, `design_notes.rst`, a picture of the drawn core, and in `plots/` the pictures that `tools/plots.py` makes |
 | `tests/` | tests of the measurement code, and in `faults/` the planted bugs that sign-off must catch |
