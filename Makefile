@@ -7,11 +7,12 @@ SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit lint signoff cosim clean-cosim spreads yield flow
+.PHONY: setup demo test unit lint signoff cosim clean-cosim spreads yield flow plots
 
-# Python packages that tools/measure.py and the tests import, then the SAR library
+# Python packages that tools/measure.py, tools/plots.py and the tests import, then the SAR library
 setup: cosim
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 
 # calibration, then the 100 kHz tone, whole circuit at tt
 demo: setup
@@ -57,6 +58,10 @@ $(COSIM_DIR)/sar_cosim.so: $(SAR_RTL) Makefile
 # the parameter decks' stand-in for the SAR
 $(COSIM_DIR)/param_sequence.so: model/param_sequence.sv Makefile
 	$(call vlnggen_library,param_sequence,model/param_sequence.sv)
+
+# datasheet pictures in doc/plots from the sign-off run in build/signoff/kernelbridge
+plots:
+	$(PYTHON) tools/plots.py
 
 # ddcc_in from the kit's generators, in Magic's batch mode (a few seconds)
 .PHONY: layout

@@ -237,10 +237,10 @@ The worst hold path is the EN synchroniser's second flop at the fast corner.
 | `ip/` | one subcircuit a file: `bias`, `ddcc_in`, `ddcc_fold`, `ddcc_out`, `rgain`, `miller_buf`, `trim_dac`, `sa_comp`, `cal_sw`, and the parent `kernelbridge.sp` |
 | `layout/` | `ddcc_in.tcl`, the Magic script that draws the core (`make layout`), and `plot.py` for its picture |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper `sar_cosim.sv` |
-| `model/` | the real-number model `kernelbridge_model.sv`, `model_run.sv` for one calibration and `model_yield.sv` for `make yield` |
+| `model/` | the real-number model `kernelbridge_model.sv`, `model_run.sv` for one calibration, `model_yield.sv` for `make yield`, `param_sequence.sv` for the model bench's parameter deck, and the spreads and yield records |
 | `flow/` | the OpenROAD flow for the SAR: `run.sh` (`make flow`), its configuration, constraints and timing script |
-| `benches/` | ngspice decks, one a figure group, and the Icarus benches `reset_tb` and `model_tb` |
-| `tools/` | `measure.py` (THD, settling, trim code from waveforms), `results_table.py` and `yield.py` |
+| `benches/` | ngspice decks, one a figure group, the model bench's decks in `model/`, and the Icarus benches `reset_tb` and `model_tb` |
+| `tools/` | `measure.py` (THD, settling, trim code from waveforms), `results_table.py`, `model_bench.py` (the model bench), `spreads.py` and `yield.py` (`make spreads`, `make yield`), and `plots.py`, which draws the datasheet plots from a sign-off run (`make plots`) |
 | `signoff/` | `kernelbridge.toml`, `ddcc_in.toml` (DRC, LVS and one row on the drawn core), the locked limits and `pending` |
-| `doc/` | `design_review.rst`, `design_notes.rst` and a picture of the drawn core |
-| `tests/` | tests of the measurement code and the yield tool, example inputs in `cases/`, and in `faults/` the planted bugs that sign-off must catch |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, and in `plots/` the pictures that `tools/plots.py` makes |
+| `tests/` | tests of the measurement, yield and plot code, example inputs in `cases/`, and in `faults/` the planted bugs that sign-off must catch |
