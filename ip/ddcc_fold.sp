@@ -25,14 +25,24 @@ XPC vbc vbc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.5
 * while pair A's do not, and the two pairs' |Vt| would part.
 XLD pl pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular Vt, tracks VDD - |Vt|
 XRLD pl VSS VSS sky130_fd_pr__res_high_po_0p35 l=120 $ 5 uA at tt, 2.7 uA at ss_cold, 7.2 uA at ff_hot
-XWI1 W1 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies XLD
-XRW1 W1 S1 VSS sky130_fd_pr__res_high_po_1p41 l=257 $ 60 kOhm, lift 0.3 V at tt, 0.16 V at ss_cold, 0.43 V at ff_hot
-XWI2 W2 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1
-XRW2 W2 S2 VSS sky130_fd_pr__res_high_po_1p41 l=257 $ matches XRW1
-XWI3 W3 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1
-XRW3 W3 S3 VSS sky130_fd_pr__res_high_po_1p41 l=257 $ matches XRW1
-XWIx WX pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1
-XRWx WX SX VSS sky130_fd_pr__res_high_po_1p41 l=257 $ matches XRW1
+XWI1a W1 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies XLD, two units a well
+XWI1b W1 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XRW1 W1 S1 VSS sky130_fd_pr__res_high_po_1p41 l=128 $ 30 kOhm, lift 0.3 V at tt, 0.16 V at ss_cold, 0.43 V at ff_hot
+XWS1a S1 ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes one of the two units back out of the shifter node
+XWI2a W2 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XWI2b W2 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XRW2 W2 S2 VSS sky130_fd_pr__res_high_po_1p41 l=128 $ matches XRW1
+XWS2a S2 ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWS1a
+XWI3a W3 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XWI3b W3 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XRW3 W3 S3 VSS sky130_fd_pr__res_high_po_1p41 l=128 $ matches XRW1
+XWS3a S3 ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWS1a
+XWIxa WX pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XWIxb WX pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XRWx WX SX VSS sky130_fd_pr__res_high_po_1p41 l=128 $ matches XRW1
+XWSxa SX ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWS1a
+XWR ps pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a, feeds the sink diode
+XWD ps ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink diode, matches XWS1a
 
 * level shifter on Y1
 XFK10 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
