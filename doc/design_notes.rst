@@ -280,13 +280,31 @@ at least 13 MHz.
 Slow tail at ss_cold
 --------------------
 
-``step`` at ss_cold settles to 0.1 % in 213 ns against the 200 ns row (extracted ``ddcc_in``; 210 ns
-on the schematic). OUT is
-1.07 mV off its final value 100 ns after the step and 0.46 mV at 200 ns, a tail with a time
-constant of 60 to 70 ns. The first core settled in 52 ns there. A 10 pF ideal capacitor from each
-well to its shifter node, the VR1 follower without its damping resistor and the output units back
-at 8/1 um all left it between 194 and 216 ns, so the wells, VR1 and the copy are not its cause.
-The row stays in ``signoff/pending``.
+``step`` at ss_cold settled to 0.1 % in 213 ns against the 200 ns row (extracted ``ddcc_in``; 210 ns
+on the schematic). OUT was 1.36 mV off its final value 100 ns after the step and 0.48 mV at 200
+ns. A first round of trials (a 10 pF ideal capacitor from each well to its shifter node, the VR1
+follower without its damping resistor, the output units back at 8/1 um) left it between 194 and
+216 ns, and an ideal VR1 gave 210 ns. We then saved every node of the same run (``step``, ss_cold,
+nominal, extracted ``ddcc_in``, a scratch copy of its deck) and fitted each node's deviation from
+its final value at 100, 200 and 300 ns after the step. The wells carried the tail. W1 and W2 follow
+their shifter nodes, which move 24 mV with the input, only through the 60 kOhm lift resistor and
+the well's own capacitance, so they lagged by 15 mV at 100 ns with a 150 ns time constant. W3 and
+WX, whose nodes hardly move, were kicked by 11 and 7 mV through the junctions of the devices in them
+and came back in 90 to 100 ns. Through the body effect of the followers and pair units, X and OUT
+kept a tail of the same time constant. The 10 pF trial had not shown this, because it cut the
+wells' lag only by slowing their recovery.
+
+Each well is now held through 30 kOhm, with two lift units instead of one, so the lift voltage is
+unchanged. One of the two unit currents is taken back out of the shifter node by a matched NMOS
+sink, so the node carries the same current as before. We first tried 15 kOhm with four units.
+With one wide copy in place of four units the lift came out 50 mV low at ff_hot (0.376 against
+0.428 V, an operating point of the ``ac`` deck), because narrow and wide devices have different
+thresholds, and the pair cascodes kept only 15.7 mV, so every copy is now a repeated unit. Four
+units settled in 133.7 ns at ss_cold but raised ``pair_match`` at ff_hot from 1.28 to 1.56 %, two
+units give 166.2 ns and 1.38 %. With two units ``stack_saturation`` is 22.9 mV and the gain 17.90
+dB at ff_hot (``step``, ``ddcc_gm``, ``op_ddcc`` and ``ac`` at ss_cold and ff_hot, nominal,
+extracted ``ddcc_in``). A well now takes twice the current (about 27 uA at tt instead of 13 uA)
+drawn out of it before a follower's source junction turns on.
 
 A bias diode was dropped in the split
 -------------------------------------
@@ -497,3 +515,25 @@ devices keep 7 to 17 mV. At X2 the comparator decides the wrong way at 0.1 mV of
 because DP and DN have fallen to 0.16 to 0.18 V by 2.5 ns and its input pair is in triode when the
 latch takes over. It decides right at 0.5 mV, and the nominal calibration at X2 ends with a
 residual of 0.013 LSB. These three stay in ``signoff/pending``.
+
+The model's parameters draw the calibration's mismatch
+------------------------------------------------------
+
+A seed gives the same mismatch only on the same netlist, because ngspice draws it in instance order.
+The model bench therefore runs the whole kernelbridge netlist for every seed-dependent parameter,
+with only the logic changed: a d_cosim library that steps through fixed codes for the offset, the
+trim steps and the CAL step, and fixed logic levels for the comparator's threshold. We checked the
+draw on the pre-trim offset. At tt, seeds 1 to 3 (extracted ``ddcc_in``), the parameter deck gave
+2.2369, 3.2658 and 0.5070 mV, and ``offset_dc`` and ``calibration`` gave 2.23694, 3.26582 and 0.507
+mV. The OUT level at rest of the comparator deck agrees with the parameter deck's to 0.1 uV. The
+model then ended on the transistors' codes (35, 36 and 31) with residuals within 2 uV of theirs.
+
+A reset of the transient does not restart a d_cosim library
+-----------------------------------------------------------
+
+The first comparator deck bisected the input with ``alterparam`` and ``reset`` and kept the code
+sequence library as its logic. Every trial after the first read OUT near code 0, because the
+library keeps its state across a reset and sends only the outputs that change, so after the reset
+the other digital nodes started at 0. The comparator deck now replaces the logic with fixed
+pull-up and pull-down levels, which a reset sets again, and the sequence runs once, in its own
+deck, from the start of the transient.
