@@ -61,7 +61,7 @@ $(COSIM_DIR)/param_sequence.so: model/param_sequence.sv Makefile
 
 # datasheet pictures in doc/plots from the sign-off run in build/signoff/kernelbridge
 plots:
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py --yield
 
 # ddcc_in from the kit's generators, in Magic's batch mode (a few seconds)
 .PHONY: layout

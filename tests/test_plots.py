@@ -57,12 +57,17 @@ def test_missing_run_folder_stops(tmp_path, capsys):
     assert "no such run folder" in capsys.readouterr().err
 
 
-def test_yield_file_is_not_read_yet(tmp_path):
+def test_yield_file_is_read(tmp_path):
     with pytest.raises(plots.PlotError, match="missing"):
         plots.plot_yield(str(tmp_path / "yield.txt"))
     (tmp_path / "yield.txt").write_text("0.99\n")
-    with pytest.raises(plots.PlotError, match="not settled"):
+    with pytest.raises(plots.PlotError, match="outside a corner block"):
         plots.plot_yield(str(tmp_path / "yield.txt"))
+    (tmp_path / "yield.txt").write_text("# header\ncorner tt\nseeds 4\npass 3\nworst_mv 1.7 seed 2\n"
+                                        "code 31 1\ncode 32 3\nend tt\n")
+    corners = plots.read_yield(str(tmp_path / "yield.txt"))
+    assert corners["tt"]["codes"] == {31: 1, 32: 3}
+    assert corners["tt"]["pass"] == 3
 
 
 def test_calibration_plot_reads_the_trim_code(tmp_path):

@@ -261,11 +261,49 @@ def plot_layout(gds):
     return figure, f"layout of ddcc_in from {os.path.relpath(gds, ROOT)}, drawn by Magic from layout/ddcc_in.tcl"
 
 
-def plot_yield(path):
-    """Histogram of the yield figures in path, once the file's format is settled."""
+def read_yield(path):
+    """Corner to its code histogram, pass count and seed count, from make yield's record."""
     if not os.path.isfile(path):
-        raise PlotError(f"{path}: missing")
-    raise PlotError(f"{path}: no reader for the yield file, as its format is not settled")
+        raise PlotError(f"{path}: missing (make yield writes it)")
+    corners, corner = {}, None
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if fields[0] == "corner":
+                corner = corners.setdefault(fields[1], {"codes": {}})
+            elif fields[0] == "end":
+                corner = None
+            elif corner is None:
+                raise PlotError(f"{path}:{number}: a record outside a corner block")
+            elif fields[0] == "code":
+                corner["codes"][int(fields[1])] = int(fields[2])
+            elif fields[0] in ("seeds", "pass"):
+                corner[fields[0]] = int(fields[1])
+            elif fields[0] == "worst_mv":
+                corner["worst_mv"] = float(fields[1])
+    if not corners or any({"seeds", "pass", "worst_mv"} - set(data) for data in corners.values()):
+        raise PlotError(f"{path}: no complete corner block")
+    return corners
+
+
+def plot_yield(path):
+    corners = read_yield(path)
+    figure, axes = new_figure()
+    width = 0.8 / len(corners)
+    for index, (name, data) in enumerate(corners.items()):
+        codes = sorted(data["codes"])
+        axes.bar([code - 0.4 + (index + 0.5) * width for code in codes],
+                 [data["codes"][code] for code in codes], width=width,
+                 label=f"{name}: {data['pass']} of {data['seeds']} within 1.5 mV, worst {data['worst_mv']:.2f} mV")
+    axes.set_xlabel("final trim code")
+    axes.set_ylabel("seeds")
+    axes.set_xlim(-1, 64)
+    axes.grid(True, linewidth=0.3, axis="y")
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title("Calibration yield of the model", fontsize=10)
+    return figure, f"make yield on the model, from {os.path.relpath(path, ROOT)} (spreads of the schematic's model bench runs)"
 
 
 def main(argv):

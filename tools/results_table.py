@@ -29,8 +29,14 @@ def worst(values, low, high):
     return max(values, key=lambda item: badness(item[1]))
 
 
+# command benches whose figures come from no transistor netlist
+LOGIC_VIEWS = {"model_tb": "model", "reset_tb": "RTL in Icarus", "flow": "routed SAR"}
+
+
 def view_of(run, bench, drawn):
     """"extracted CELL" when the bench's netlist holds a drawn cell, else "schematic"."""
+    if bench in LOGIC_VIEWS:
+        return LOGIC_VIEWS[bench]
     folder = os.path.join(run, "spec", bench)
     for corner in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
         path = os.path.join(folder, corner, "cells.spice")
@@ -48,8 +54,10 @@ def limit_text(low, high, unit):
 
 
 def main(argv):
+    rst = "--rst" in argv
+    argv = [item for item in argv if item != "--rst"]
     if len(argv) != 2:
-        print("usage: results_table.py build/signoff/kernelbridge", file=sys.stderr)
+        print("usage: results_table.py [--rst] build/signoff/kernelbridge", file=sys.stderr)
         return 2
     with open(os.path.join(argv[1], "report.json")) as handle:
         report = {item["name"]: item for item in json.load(handle)["checks"]["spec"]["items"]}
@@ -66,14 +74,22 @@ def main(argv):
     drawn = [name[:-len(".spice")] for name in os.listdir(os.path.join(argv[1], "netlists"))
              if name.endswith(".spice") and not name.endswith(".schematic.spice")]
 
-    print("| row | bench | limit | tt | worst | where | view |")
-    print("|---|---|---|---|---|---|---|")
+    header = ["row", "bench", "limit", "tt", "worst", "where", "view"]
+    if rst:
+        print(".. list-table::\n   :header-rows: 1\n")
+        emit = lambda cells: print("\n".join(f"   {'*' if index == 0 else ' '} - {cell or 'n/a'}"
+                                            for index, cell in enumerate(cells)))
+    else:
+        emit = lambda cells: print("| " + " | ".join(cells) + " |")
+    emit(header)
+    if not rst:
+        print("|---|---|---|---|---|---|---|")
     for name, (bench, low, high, unit, stretch) in rows.items():
         label = f"{name} (stretch)" if stretch else name
         limit = limit_text(low, high, unit)
         if name not in measured:
             text = report[name]["text"].split(";")[0] if name in report else "not run"
-            print(f"| {label} | {bench} | {limit} | {text} | | | |")
+            emit([label, bench, limit, text, "", "", ""])
             continue
         values = measured[name]
         typical = [value for where, value, _ in values if where.startswith("tt")]
@@ -82,7 +98,9 @@ def main(argv):
         where, value, view = worst(values, low, high)
         if view == "schematic":
             view = view_of(argv[1], bench, drawn)
-        print(f"| {label} | {bench} | {limit} | {typical_text} | {value:.4g} | {where} | {view} |")
+        if bench == "model":
+            view = f"model against the whole circuit, {view}"
+        emit([label, bench, limit, typical_text, f"{value:.4g}", where, view])
     return 0
 
 

@@ -60,7 +60,7 @@ def main(argv):
             sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
             name, scale = ("pole_hz", 1e6) if parameter == "pole_mhz" else (parameter, 1.0)
             seeds = sorted(seed for seed, _ in samples)
-            source = f"model bench parameter decks at {corner} on the schematic, seeds " \
+            source = f"model bench parameter decks at {corner} on the schematic with seeds " \
                      f"{seeds[0]} to {seeds[-1]}"
             lines.append(f"{corner},{name},{mean * scale:.6g},{sigma * scale:.6g},{len(values)},"
                          f"{source}")
