@@ -7,7 +7,7 @@ SAR_RTL := rtl/sar_cal.sv rtl/sar_cosim.sv
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit lint signoff cosim clean-cosim spreads yield flow plots
+.PHONY: setup demo test unit lint signoff cosim clean-cosim spreads yield flow plots datasheet
 
 # Python packages that tools/measure.py, tools/plots.py and the tests import, then the SAR library
 setup: cosim
@@ -62,6 +62,10 @@ $(COSIM_DIR)/param_sequence.so: model/param_sequence.sv Makefile
 # datasheet pictures in doc/plots from the sign-off run in build/signoff/kernelbridge
 plots:
 	$(PYTHON) tools/plots.py --yield
+
+# the datasheet's results and yield tables from the same run
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 # ddcc_in from the kit's generators, in Magic's batch mode (a few seconds)
 .PHONY: layout
