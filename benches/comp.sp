@@ -3,6 +3,10 @@
 .csparam vsupply={vdd}
 .include ../ip/sa_comp.sp
 
+* At the default reltol the solver crosses the latch's regeneration in 0.5 ns steps, and at 1.98 V
+* one such step can land the latch on the wrong side. A tighter tolerance keeps the steps short.
+.option reltol=1e-4
+
 VDD vdd 0 {vdd}
 
 * system clock gated into the comparator clock as on chip

@@ -511,10 +511,39 @@ These ran on the netlist before the X compensation went back to 1.2 pF, so the `
 overshoot and settling columns belong to the smaller capacitors. The misses are in bold. At X4 the
 fold level, which a resistor sets, rises with the high resistor corner to 172 to 196 mV, and the
 pair A cascodes at vcm = 0 go into triode (VDS 73.5 mV against VDSAT 77.3 mV). At X1 the same
-devices keep 7 to 17 mV. At X2 the comparator decides the wrong way at 0.1 mV of overdrive,
-because DP and DN have fallen to 0.16 to 0.18 V by 2.5 ns and its input pair is in triode when the
-latch takes over. It decides right at 0.5 mV, and the nominal calibration at X2 ends with a
-residual of 0.013 LSB. These three stay in ``signoff/pending``.
+devices keep 7 to 17 mV. At X2 the comparator decided the wrong way at 0.1 mV of overdrive. The
+cause was the bench's time step and not the comparator (next note), and the nominal calibration at
+X2 ends with a residual of 0.013 LSB. The other two stay in ``signoff/pending``.
+
+The comparator lost small overdrives at high supply
+---------------------------------------------------
+
+``comp`` at X2 (ss, 1.98 V, -40 C, res and cap high, nominal, schematic) decided both 0.1 mV
+overdrives the wrong way. The same bench at ss_cold with the supply at 1.98 V and the temperature
+at 125 C did the same, and tt at 1.98 V and 125 C got the 1 mV and 0.5 mV overdrives wrong while
+it decided 0.1 mV right (``signoff sim`` with ``--at`` on ss_cold and tt, nominal, schematic). A
+comparator that is wrong at 1 mV and right at 0.1 mV pointed at the simulation.
+
+We saved every time point of the X2 run. The solver crossed the latch's regeneration in steps of
+430 to 500 ps, close to the bench's largest step of 0.5 ns. In the -0.1 mV cycle XN sat 43 mV
+below XP 2 ns after the clock edge, which is the right way, and one step of 448 ps later XP was
+0.98 V below XN. With reltol = 1e-4 the same run takes steps of 30 to 180 ps there and the
+difference keeps growing the right way. DP and DN still fall to 0.13 and 0.14 V about 2 ns after the edge (the same run at
+reltol = 1e-5), so the input pair does end in triode, but the latch already holds the decision.
+
+The ``comp`` bench now sets reltol = 1e-4, as ``thd`` does, and the comparator is unchanged. The
+bench then makes no wrong decision at X2, X3, X4, the four corners and tt, ss and ff at 1.62 and
+1.98 V and -40 and 125 C (nominal, schematic). At X2 the decision delay is 2.16 ns instead of the
+1.75 ns that the coarse steps gave, and the worst delay over those runs is 2.61 ns for 1 mV and
+3.33 ns for 0.1 mV, both at X3. Kickback hardly moved (0.10 to 0.22 mV peak). A scratch copy of the
+deck with the small overdrives at 5 uV also decides every cycle right at tt and at those twelve
+extremes.
+
+We first tried smaller tail switches (1/1, 1/0.5 and 2/0.5 um) at the default tolerance. They only
+moved the wrong decisions to other corners and overdrives (2/0.5 failed 0.1 mV at ss, 1.98 V,
+125 C, and 1/1 failed 20 uV at ff, 1.98 V, 125 C, scratch copies of the deck, nominal, schematic).
+The whole-circuit benches still run at the default tolerance, where a decision with OUT within
+about 1 mV of VREF may come out either way.
 
 The model's parameters draw the calibration's mismatch
 ------------------------------------------------------
