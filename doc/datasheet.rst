@@ -128,6 +128,325 @@ from the model, from the schematic, or from a netlist that holds the extracted `
 
 .. results table start
 
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bench
+     - limit
+     - tt
+     - worst
+     - where
+     - view
+   * - gain
+     - ac
+     - >= 17.7 and <= 18.3 dB
+     - 18.01 to 18.03
+     - 17.9
+     - ff_hot vcm=0.0
+     - extracted ddcc_in
+   * - bandwidth
+     - ac
+     - >= 10 MHz
+     - 20.49 to 20.67
+     - 12.56
+     - ss_cold vcm=0.4
+     - extracted ddcc_in
+   * - thd
+     - thd
+     - <= -55 dBc
+     - -66.03 to -66.02
+     - -56.91
+     - ss_cold vcm=0.0
+     - extracted ddcc_in
+   * - thd_stretch (stretch)
+     - thd
+     - <= -65 dBc
+     - -66.03 to -66.02
+     - -56.91
+     - ss_cold vcm=0.0
+     - extracted ddcc_in
+   * - cmrr
+     - cmrr
+     - >= 60 dB
+     - 83.03 to 104.9
+     - 63.95
+     - ff_hot vcm=0.0 sample 14
+     - extracted ddcc_in
+   * - pretrim_offset (stretch)
+     - offset_dc
+     - <= 20 mV
+     - 0.8344 to 8.434
+     - 9.968
+     - ff_hot sample 3
+     - extracted ddcc_in
+   * - offset
+     - calibration
+     - <= 1.5 mV
+     - 0.0714 to 0.3697
+     - 0.5149
+     - ff_hot sample 6
+     - extracted ddcc_in
+   * - cal_time
+     - calibration
+     - <= 16 us
+     - 11.5
+     - 11.51
+     - ff_hot sample 6
+     - extracted ddcc_in
+   * - trim_range
+     - dac
+     - >= 20 mV
+     - 21.77
+     - 21.76
+     - ss_hot
+     - extracted ddcc_in
+   * - supply_current
+     - idd
+     - <= 1.2 mA
+     - 0.8579
+     - 0.8579
+     - tt
+     - extracted ddcc_in
+   * - noise (stretch)
+     - noise
+     - <= 25 nV/rtHz
+     - 127.2
+     - 144.4
+     - ss_hot
+     - extracted ddcc_in
+   * - function_tt
+     - function
+     - >= 17.7 and <= 18.3 dB
+     - 18.02
+     - 18.02
+     - tt
+     - extracted ddcc_in
+   * - function
+     - function
+     - >= 17.7 and <= 18.3 dB
+     - 18.02
+     - 18.05
+     - ss_cold
+     - extracted ddcc_in
+   * - ddcc_stability
+     - loop_ddcc
+     - >= 45 deg
+     - 68.78 to 70.41
+     - 68.78
+     - tt temp=-40
+     - extracted ddcc_in
+   * - buffer_stability
+     - loop_buf
+     - >= 45 deg
+     - 60.09 to 69.31
+     - 50.6
+     - ff_hot temp=125
+     - schematic
+   * - startup
+     - startup
+     - <= 5 us
+     - 0.1582
+     - 0.3091
+     - ss_cold
+     - extracted ddcc_in
+   * - model_agreement
+     - model
+     - <= 1 LSB
+     - 0
+     - 0
+     - tt sample 1
+     - model against the whole circuit, extracted ddcc_in
+   * - model_bench
+     - model_tb
+     - <= 0
+     - 0
+     - 0
+     - no corner
+     - model
+   * - reset_test
+     - reset_tb
+     - <= 0
+     - 0
+     - 0
+     - no corner
+     - RTL in Icarus
+   * - flow_setup_slow
+     - flow
+     - >= 0 ns
+     - 8.991
+     - 8.991
+     - no corner
+     - routed SAR
+   * - flow_hold_slow
+     - flow
+     - >= 0 ns
+     - 0.6306
+     - 0.6306
+     - no corner
+     - routed SAR
+   * - flow_setup_fast
+     - flow
+     - >= 0 ns
+     - 9.693
+     - 9.693
+     - no corner
+     - routed SAR
+   * - flow_hold_fast
+     - flow
+     - >= 0 ns
+     - 0.1589
+     - 0.1589
+     - no corner
+     - routed SAR
+   * - flow_derate
+     - flow
+     - >= 5 %
+     - 5
+     - 5
+     - no corner
+     - routed SAR
+   * - flow_violations
+     - flow
+     - <= 0
+     - 0
+     - 0
+     - no corner
+     - routed SAR
+   * - shifter_headroom
+     - op_ddcc
+     - >= 150 mV
+     - 516.7 to 516.8
+     - 225.5
+     - ss_cold vcm=0.0
+     - extracted ddcc_in
+   * - fold_headroom
+     - op_ddcc
+     - >= 100 mV
+     - 133.9
+     - 130.3
+     - ff_hot vcm=0.4
+     - extracted ddcc_in
+   * - stack_saturation
+     - op_ddcc
+     - >= 20 mV
+     - 45.74 to 54.62
+     - 22.92
+     - ff_hot vcm=0.0
+     - extracted ddcc_in
+   * - x_saturation
+     - op_ddcc
+     - >= 20 mV
+     - 102.4
+     - 29.43
+     - ss_hot vcm=0.4
+     - extracted ddcc_in
+   * - gain_mismatch
+     - cmrr
+     - >= 17.7 and <= 18.3 dB
+     - 17.87 to 18.19
+     - 18.3
+     - ss_cold vcm=0.0 sample 4
+     - extracted ddcc_in
+   * - buffer_tail
+     - op_buf
+     - >= 150 mV
+     - 261.8
+     - 194.4
+     - ss_cold
+     - schematic
+   * - z_copy
+     - zcopy
+     - <= 0.3 %
+     - 0.1061
+     - 0.2702
+     - ss_hot
+     - extracted ddcc_in
+   * - z_copy_stress (stretch)
+     - zcopy
+     - <= 0.3 %
+     - 0.4307
+     - 2.28
+     - ss_hot
+     - extracted ddcc_in
+   * - well_junction (stretch)
+     - well_tap
+     - >= -400 mV
+     - -781.3 to -492.5
+     - -795.7
+     - ff_hot ramp=2e-08
+     - extracted ddcc_in
+   * - pair_match
+     - ddcc_gm
+     - <= 0.3 %
+     - 0.1405 to 0.3342
+     - 1.38
+     - ff_hot vcm=0.0
+     - extracted ddcc_in
+   * - cal_residual
+     - calibration
+     - <= 1.0 LSB
+     - 0.1012 to 0.5244
+     - 0.7304
+     - ff_hot sample 6
+     - extracted ddcc_in
+   * - step_ring
+     - step
+     - <= 1 mV
+     - 0
+     - 0
+     - tt
+     - extracted ddcc_in
+   * - step_overshoot
+     - step
+     - <= 10 %
+     - 1.933
+     - 2.458
+     - ff_hot
+     - extracted ddcc_in
+   * - step_settle
+     - step
+     - <= 200 ns
+     - 106.9
+     - 166.2
+     - ss_cold
+     - extracted ddcc_in
+   * - enable_after_ramp
+     - enable_after_ramp
+     - <= 1.5 mV
+     - n/a
+     - 0.2584
+     - ss_cold sample 1
+     - extracted ddcc_in
+   * - vr1_step
+     - vr1
+     - <= 10 mV
+     - 0.9078
+     - 1.237
+     - ss_hot
+     - schematic
+   * - comparator_decisions
+     - comp
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - schematic
+   * - dac_dnl
+     - dac_blk
+     - <= 0.5 LSB
+     - 0.04979
+     - 0.106
+     - ss_cold
+     - schematic
+   * - sar_search
+     - reset_tb
+     - <= 0
+     - 0
+     - 0
+     - no corner
+     - RTL in Icarus
+
 .. results table end
 
 Rows that are not met are listed with their reasons in ``signoff/pending``. ``pair_match`` is out
@@ -138,6 +457,35 @@ Calibration yield
 -----------------
 
 .. yield table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - parameter sets
+     - within 1.5 mV
+     - worst residual
+     - codes reached
+   * - tt
+     - 1000
+     - 1000 (100.0 %)
+     - 0.798 mV
+     - 14 to 48
+   * - ss_cold
+     - 1000
+     - 1000 (100.0 %)
+     - 0.782 mV
+     - 13 to 51
+   * - ss_hot
+     - 1000
+     - 1000 (100.0 %)
+     - 0.873 mV
+     - 18 to 45
+   * - ff_hot
+     - 1000
+     - 1000 (100.0 %)
+     - 0.771 mV
+     - 20 to 47
 
 .. yield table end
 

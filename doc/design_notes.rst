@@ -552,10 +552,48 @@ A seed gives the same mismatch only on the same netlist, because ngspice draws i
 The model bench therefore runs the whole kernelbridge netlist for every seed-dependent parameter,
 with only the logic changed: a d_cosim library that steps through fixed codes for the offset, the
 trim steps and the CAL step, and fixed logic levels for the comparator's threshold. We checked the
-draw on the pre-trim offset. At tt, seeds 1 to 3 (extracted ``ddcc_in``), the parameter deck gave
-2.2369, 3.2658 and 0.5070 mV, and ``offset_dc`` and ``calibration`` gave 2.23694, 3.26582 and 0.507
-mV. The OUT level at rest of the comparator deck agrees with the parameter deck's to 0.1 uV. The
-model then ended on the transistors' codes (35, 36 and 31) with residuals within 2 uV of theirs.
+draw on the pre-trim offset and on the code. In one ``signoff run`` (extracted ``ddcc_in``), the
+parameter deck's pre-trim offset equals ``offset_dc``'s to the printed digits, and the transistors'
+code in the model bench equals the ``calibration`` bench's, at every corner and seed of the
+``model_agreement`` row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, seed
+     - pre-trim offset, ``offset_dc`` (mV)
+     - pre-trim offset, parameter deck (mV)
+     - code, ``calibration``
+     - code, transistors in ``model``
+     - code, model
+   * - tt, 1 / 2 / 3
+     - 0.83442 / 4.71309 / 8.43403
+     - 0.8344 / 4.7131 / 8.4340
+     - 33 / 25 / 44
+     - 33 / 25 / 44
+     - 33 / 25 / 44
+   * - ss_cold, 1 / 2 / 3
+     - 0.258441 / 5.68867 / 8.37355
+     - 0.2584 / 5.6887 / 8.3735
+     - 32 / 24 / 44
+     - 32 / 24 / 44
+     - 32 / 24 / 44
+   * - ss_hot, 1 / 2 / 3
+     - 1.08896 / 4.67264 / 7.86878
+     - 1.0890 / 4.6726 / 7.8688
+     - 33 / 25 / 43
+     - 33 / 25 / 43
+     - 33 / 25 / 43
+   * - ff_hot, 1 / 2 / 3
+     - 3.24438 / 1.0696 / 9.96841
+     - 3.2444 / 1.0696 / 9.9684
+     - 36 / 30 / 46
+     - 36 / 30 / 46
+     - 36 / 30 / 46
+
+The OUT level at rest of the comparator deck agrees with the parameter deck's to 0.1 uV. In an
+earlier run on the 60 kOhm wells (tt, seeds 1 to 3) the model's residuals were within 2 uV of the
+transistors'.
 
 A reset of the transient does not restart a d_cosim library
 -----------------------------------------------------------
@@ -566,3 +604,14 @@ library keeps its state across a reset and sends only the outputs that change, s
 the other digital nodes started at 0. The comparator deck now replaces the logic with fixed
 pull-up and pull-down levels, which a reset sets again, and the sequence runs once, in its own
 deck, from the start of the transient.
+
+The gain over seeds sits close to its upper limit at ss_cold
+------------------------------------------------------------
+
+Not a failure yet, but a margin that the fixed seeds hide. The ``gain_mismatch`` row holds each of
+16 seeds at each corner between 17.7 and 18.3 dB, and at ss_cold seed 4 gave 18.299 dB with vcm = 0
+(``cmrr``, extracted ``ddcc_in``). The gain there has a mean of 18.09 dB and a sigma of 0.107 dB over
+the 16 seeds, against 17.93 dB and 0.083 dB at ff_hot, so a few percent of parts would land above
+18.3 dB at ss_cold. The draw is not the one of earlier runs, because the lift units added to
+``ddcc_fold`` changed the instance order. The spread itself is no wider than the 0.125 dB that the
+Z copy note gives. Centring the gain over temperature is the fix to weigh.

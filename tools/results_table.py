@@ -96,7 +96,9 @@ def main(argv):
         typical_text = " to ".join(sorted({f"{min(typical):.4g}", f"{max(typical):.4g}"}, key=float)) \
             if typical else ""
         where, value, view = worst(values, low, high)
-        if view == "schematic":
+        if bench in LOGIC_VIEWS:
+            where = "no corner"
+        if view == "schematic" or bench in LOGIC_VIEWS:
             view = view_of(argv[1], bench, drawn)
         if bench == "model":
             view = f"model against the whole circuit, {view}"
