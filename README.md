@@ -17,6 +17,9 @@ and the gain, bandwidth and THD rows run on its extracted netlist. Each group of
 from one shifter node sits in its own n-well, which `ddcc_fold` lifts above that node, so the
 pairs stay saturated with their inputs at -25 mV on the fastest, hottest corner.
 
+The [datasheet](doc/datasheet.rst) gives the ports, the calibration sequence, every row with its
+typical and worst figure, and the main curves.
+
 ## Block diagram
 
 ```
@@ -113,6 +116,10 @@ OpenROAD flow scripts at `$FLOW_HOME`, KLayout and the sky130A kit at `$PDK_ROOT
 make demo    # builds the SAR library, calibrates, then amplifies a 100 kHz tone at tt
 make test    # draws ddcc_in, unit tests, SAR lint, then signoff run on every configuration in signoff/
 make flow    # the SAR through the kit's OpenROAD flow to a routed block, then its slack at both corners
+make spreads # the model's parameters over 20 mismatch samples of the schematic at each corner
+make yield   # calibration yield of the model over 1,000 parameter sets a corner
+make plots   # the datasheet's plots from build/signoff/kernelbridge and model/yield.txt
+make datasheet # the datasheet's results and yield tables from the same run
 ```
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
@@ -273,7 +280,7 @@ The worst hold path is the EN synchroniser's second flop at the fast corner.
 | `model/` | the real-number model `kernelbridge_model.sv`, `model_run.sv` for one calibration, `model_yield.sv` for `make yield`, `param_sequence.sv` for the model bench's parameter deck, and the spreads and yield records |
 | `flow/` | the OpenROAD flow for the SAR: `run.sh` (`make flow`), its configuration, constraints and timing script |
 | `benches/` | ngspice decks, one a figure group, the model bench's decks in `model/`, and the Icarus benches `reset_tb` and `model_tb` |
-| `tools/` | `measure.py` (THD, settling, trim code from waveforms), `results_table.py`, `model_bench.py` (the model bench), `spreads.py` and `yield.py` (`make spreads`, `make yield`), and `plots.py`, which draws the datasheet plots from a sign-off run (`make plots`) |
+| `tools/` | `measure.py` (THD, settling, trim code from waveforms), `results_table.py`, `model_bench.py` (the model bench), `spreads.py` and `yield.py` (`make spreads`, `make yield`), `plots.py`, which draws the datasheet plots from a sign-off run (`make plots`), and `datasheet.py`, which fills the datasheet's tables (`make datasheet`) |
 | `signoff/` | `kernelbridge.toml`, `ddcc_in.toml` (DRC, LVS and one row on the drawn core), the locked limits and `pending` |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, and in `plots/` the pictures that `tools/plots.py` makes |
 | `tests/` | tests of the measurement, yield and plot code, example inputs in `cases/`, and in `faults/` the planted bugs that sign-off must catch |
