@@ -124,8 +124,8 @@ make datasheet # the datasheet's results and yield tables from the same run
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores, `bash .ci/run` took 14 to 16 minutes, most of it in the whole-circuit
-calibration transients.
+On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 21 minutes, most of it in the
+whole-circuit calibration transients and the model bench.
 
 ## Ports
 
