@@ -78,14 +78,14 @@ build/layout/ddcc_in.gds: layout/ddcc_in.tcl
 	  $(CURDIR)/layout/ddcc_in.tcl </dev/null >magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	test -s $@
 
+# the model's parameters over the schematic's mismatch samples, for make yield (about 15 minutes)
+spreads: setup layout
+	$(PYTHON) tools/spreads.py
+
 # calibration yield of the real-number model over the mismatch spreads, one Icarus run a corner
 SPREADS ?= model/spreads.csv
 YIELD ?= model/yield.txt
 SEEDS ?= 1000
-
-# the model's parameters over the schematic's mismatch samples, for make yield (about 30 minutes)
-spreads: setup layout
-	$(PYTHON) tools/spreads.py
 
 yield:
 	$(PYTHON) tools/yield.py --spreads $(SPREADS) --output $(YIELD) --seeds $(SEEDS)

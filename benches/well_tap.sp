@@ -6,7 +6,7 @@
 .control
 set num_threads=1
 save v(xdut.xamp.xin.w1) v(xdut.xamp.xin.s1) v(xdut.xamp.xin.w2) v(xdut.xamp.xin.s2)
-+ v(xdut.xamp.xin.w3) v(xdut.xamp.xin.s3) v(xdut.xamp.xin.wx) v(xdut.xamp.xin.sx) v(out) v(vref)
++ v(xdut.xamp.xin.w3) v(xdut.xamp.xin.s3) v(xdut.xamp.xin.wx) v(xdut.xamp.xin.sx)
 tran 1n 3u
 
 * a well below its node forward-biases the followers' source junctions

@@ -98,10 +98,12 @@ every trial by half an LSB. After three settling cycles (3 us) the SAR runs six 
 A trial bit is set on a rising CLK edge, the comparator decides while CLK is low, and the bit is
 kept on the next rise if OUT is still above VREF. Because of HALF the truncating search ends on the
 nearest code. DONE then rises, CAL and HALF fall, and the code stays frozen until EN falls. DONE
-rises on the twelfth rising CLK edge after EN, 11.5 us after it.
+rises on the twelfth rising CLK edge after EN, 11.50 us after it (``calibration``, tt, seeds 1
+to 6, extracted ``ddcc_in``).
 
-One output LSB of the trim is about 5.6 mV, or 0.70 mV referred to the input, and the span is
-about +-22 mV referred to the input. The residual after calibration is at most half an LSB plus
+One output LSB of the trim is 5.59 mV, or 0.70 mV referred to the input, and the span referred to
+the input is +22.4 mV at code 0 and -21.8 mV at code 63 (``dac``, tt, nominal, extracted
+``ddcc_in``). The residual after calibration is at most half an LSB plus
 the comparator's offset divided by the gain.
 
 Real-number model
@@ -119,7 +121,7 @@ Results
 -------
 
 The table comes from one ``signoff run signoff/kernelbridge.toml``, printed by ``python3
-tools/results_table.py --rst build/signoff/kernelbridge`` and pasted here. The tt column spans the
+tools/results_table.py --rst build/signoff/kernelbridge`` and pasted here by ``make datasheet``. The tt column spans the
 typical corner's runs, and the worst figure is the one furthest on the wrong side of its limit, or
 nearest to it, over the four corners of the specification (tt, ss_cold at 1.62 V and -40 C,
 ss_hot at 1.62 V and 125 C, ff_hot at 1.98 V and 125 C). A place without "sample" is the nominal

@@ -603,7 +603,9 @@ sequence library as its logic. Every trial after the first read OUT near code 0,
 library keeps its state across a reset and sends only the outputs that change, so after the reset
 the other digital nodes started at 0. The comparator deck now replaces the logic with fixed
 pull-up and pull-down levels, which a reset sets again, and the sequence runs once, in its own
-deck, from the start of the transient.
+deck, from the start of the transient. The same deck first lost its bisection bounds, because vectors made by
+``let`` stay in the plot of the transient before, and each ``tran`` opens a new one. The bounds now
+travel in control variables (``set``).
 
 The gain over seeds sits close to its upper limit at ss_cold
 ------------------------------------------------------------

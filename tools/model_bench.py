@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_wrdata, trim_code  # noqa: E402
+from measure import GAIN, MeasureError, read_wrdata, trim_code  # noqa: E402
 
 ROOT = os.getcwd()
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -56,14 +56,15 @@ def write_tops(folder):
     sar = [line for line in lines if line.startswith("Asar ")]
     if "$ROOT/build/cosim/sar_cosim.so" not in text or len(sar) != 1:
         raise BenchError("ip/kernelbridge.sp no longer has one Asar on the SAR's d_cosim library")
+    tops = {"kernelbridge_fixed.sp": text.replace(sar[0], FIXED_LOGIC)}
     for name, library in LIBRARIES.items():
         path = os.path.join(ROOT, "build", "cosim", library)
         if not os.path.exists(path):
             raise BenchError(f"{path} is missing: run make cosim")
+        tops[name] = text.replace("$ROOT/build/cosim/sar_cosim.so", path)
+    for name, top in tops.items():
         with open(os.path.join(folder, name), "w") as handle:
-            handle.write(text.replace("$ROOT/build/cosim/sar_cosim.so", path))
-    with open(os.path.join(folder, "kernelbridge_fixed.sp"), "w") as handle:
-        handle.write(text.replace(sar[0], FIXED_LOGIC))
+            handle.write(top)
 
 
 def run_deck(folder, deck):
@@ -127,6 +128,8 @@ def parameters(folder, supply):
 
 def transistor_calibration(folder):
     levels, _ = run_deck(folder, "cal.sp")
+    if not {"pretrim", "residual"} <= levels.keys():
+        raise BenchError("cal.sp printed no pre-trim or residual level")
     time, columns = read_wrdata(os.path.join(folder, "cal.dat"),
                                 ["v(done)", "v(vdd)"] + [f"v(trim{bit})" for bit in range(6)])
     if columns["v(done)"][-1] < columns["v(vdd)"][-1] / 2:
@@ -164,11 +167,10 @@ def main():
         raise BenchError("run by signoff: SIGNOFF_DIR holds no header.spice")
     supply = number(os.environ["SIGNOFF_VDD"])
     write_tops(folder)
-    for name in ["sources.inc"]:
-        shutil.copy(os.path.join(DECKS, name), folder)
+    shutil.copy(os.path.join(DECKS, "sources.inc"), folder)
 
     values = parameters(folder, supply)
-    print(f"pretrim_params_mv = {abs(values['vos_out_mv']) / 7.943:.4f}")
+    print(f"pretrim_params_mv = {abs(values['vos_out_mv']) / GAIN:.4f}")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
 
@@ -181,8 +183,8 @@ def main():
         return 0
 
     code, pretrim, residual = transistor_calibration(folder)
-    print(f"pretrim_cal_mv = {abs(pretrim) / 7.943:.4f}")
-    print(f"pretrim_diff_mv = {abs(pretrim - values['vos_out_mv']) / 7.943:.4f}")
+    print(f"pretrim_cal_mv = {abs(pretrim) / GAIN:.4f}")
+    print(f"pretrim_diff_mv = {abs(pretrim - values['vos_out_mv']) / GAIN:.4f}")
     print(f"transistor_code = {code}")
     print(f"transistor_residual_mv = {residual / values['gain']:.4f}")
 

@@ -33,7 +33,7 @@ repeat 12
   meas tran level find error at=0.99u
   meas tran answer find v(xdut.q) at=1.45u
   echo "trial $&level $&answer"
-  if answer > vsupply/2
+  if answer gt vsupply/2
     set high = "$middle"
   else
     set low = "$middle"

@@ -32,6 +32,5 @@ echo "level bit4 $&bit4"
 echo "level bit5 $&bit5"
 echo "level cal32 $&cal32"
 echo "level code63 $&code63"
-
 .endc
 .end

@@ -47,60 +47,14 @@ at VREF, so OUT = VREF + (R2/R1)(INP - INN) - R2 I_trim.
 
 ## Results
 
-Figures from one `signoff run signoff/kernelbridge.toml`, at the typical corner and the worst of
-the four corners. Every bench that holds the conveyor runs on the extracted `ddcc_in` with the
-other cells as schematics, as the view column says. A place without "sample" is the nominal
-netlist, and "sample N" is the mismatch draw of seed N. The table is printed by `python3
-tools/results_table.py build/signoff/kernelbridge` from that run and pasted here. A row whose
-bench is not built yet shows the sign-off's message instead. `signoff run signoff/ddcc_in.toml`
-passes DRC and LVS of the drawn core (24,253 um2) and its `pair_linearity` row.
-
-| row | bench | limit | tt | worst | where | view |
-|---|---|---|---|---|---|---|
-| gain | ac | >= 17.7 and <= 18.3 dB | 18.01 to 18.03 | 17.9 | ff_hot vcm=0.0 | extracted ddcc_in |
-| bandwidth | ac | >= 10 MHz | 20.49 to 20.67 | 12.56 | ss_cold vcm=0.4 | extracted ddcc_in |
-| thd | thd | <= -55 dBc | -66.03 to -66.02 | -56.91 | ss_cold vcm=0.0 | extracted ddcc_in |
-| thd_stretch (stretch) | thd | <= -65 dBc | -66.03 to -66.02 | -56.91 | ss_cold vcm=0.0 | extracted ddcc_in |
-| cmrr | cmrr | >= 60 dB | 83.03 to 104.9 | 63.95 | ff_hot vcm=0.0 sample 14 | extracted ddcc_in |
-| pretrim_offset (stretch) | offset_dc | <= 20 mV | 0.8344 to 8.434 | 9.968 | ff_hot sample 3 | extracted ddcc_in |
-| offset | calibration | <= 1.5 mV | 0.0714 to 0.3697 | 0.5149 | ff_hot sample 6 | extracted ddcc_in |
-| cal_time | calibration | <= 16 us | 11.5 | 11.51 | ff_hot sample 6 | extracted ddcc_in |
-| trim_range | dac | >= 20 mV | 21.77 | 21.76 | ss_hot | extracted ddcc_in |
-| supply_current | idd | <= 1.2 mA | 0.8579 | 0.8579 | tt | extracted ddcc_in |
-| noise (stretch) | noise | <= 25 nV/rtHz | 127.2 | 144.4 | ss_hot | extracted ddcc_in |
-| function_tt | function | >= 17.7 and <= 18.3 dB | 18.02 | 18.02 | tt | extracted ddcc_in |
-| function | function | >= 17.7 and <= 18.3 dB | 18.02 | 18.05 | ss_cold | extracted ddcc_in |
-| ddcc_stability | loop_ddcc | >= 45 deg | 68.78 to 70.41 | 68.78 | tt temp=-40 | extracted ddcc_in |
-| buffer_stability | loop_buf | >= 45 deg | 60.09 to 69.31 | 50.6 | ff_hot temp=125 | schematic |
-| startup | startup | <= 5 us | 0.1582 | 0.3091 | ss_cold | extracted ddcc_in |
-| model_agreement | model | <= 1 LSB | 0 | 0 | tt sample 1 | model against the whole circuit, extracted ddcc_in |
-| model_bench | model_tb | <= 0 | 0 | 0 | no corner | model |
-| reset_test | reset_tb | <= 0 | 0 | 0 | no corner | RTL in Icarus |
-| flow_setup_slow | flow | >= 0 ns | 8.991 | 8.991 | no corner | routed SAR |
-| flow_hold_slow | flow | >= 0 ns | 0.6306 | 0.6306 | no corner | routed SAR |
-| flow_setup_fast | flow | >= 0 ns | 9.693 | 9.693 | no corner | routed SAR |
-| flow_hold_fast | flow | >= 0 ns | 0.1589 | 0.1589 | no corner | routed SAR |
-| flow_derate | flow | >= 5 % | 5 | 5 | no corner | routed SAR |
-| flow_violations | flow | <= 0 | 0 | 0 | no corner | routed SAR |
-| shifter_headroom | op_ddcc | >= 150 mV | 516.7 to 516.8 | 225.5 | ss_cold vcm=0.0 | extracted ddcc_in |
-| fold_headroom | op_ddcc | >= 100 mV | 133.9 | 130.3 | ff_hot vcm=0.4 | extracted ddcc_in |
-| stack_saturation | op_ddcc | >= 20 mV | 45.74 to 54.62 | 22.92 | ff_hot vcm=0.0 | extracted ddcc_in |
-| x_saturation | op_ddcc | >= 20 mV | 102.4 | 29.43 | ss_hot vcm=0.4 | extracted ddcc_in |
-| gain_mismatch | cmrr | >= 17.7 and <= 18.3 dB | 17.87 to 18.19 | 18.3 | ss_cold vcm=0.0 sample 4 | extracted ddcc_in |
-| buffer_tail | op_buf | >= 150 mV | 261.8 | 194.4 | ss_cold | schematic |
-| z_copy | zcopy | <= 0.3 % | 0.1061 | 0.2702 | ss_hot | extracted ddcc_in |
-| z_copy_stress (stretch) | zcopy | <= 0.3 % | 0.4307 | 2.28 | ss_hot | extracted ddcc_in |
-| well_junction (stretch) | well_tap | >= -400 mV | -781.3 to -492.5 | -795.7 | ff_hot ramp=2e-08 | extracted ddcc_in |
-| pair_match | ddcc_gm | <= 0.3 % | 0.1405 to 0.3342 | 1.38 | ff_hot vcm=0.0 | extracted ddcc_in |
-| cal_residual | calibration | <= 1.0 LSB | 0.1012 to 0.5244 | 0.7304 | ff_hot sample 6 | extracted ddcc_in |
-| step_ring | step | <= 1 mV | 0 | 0 | tt | extracted ddcc_in |
-| step_overshoot | step | <= 10 % | 1.933 | 2.458 | ff_hot | extracted ddcc_in |
-| step_settle | step | <= 200 ns | 106.9 | 166.2 | ss_cold | extracted ddcc_in |
-| enable_after_ramp | enable_after_ramp | <= 1.5 mV |  | 0.2584 | ss_cold sample 1 | extracted ddcc_in |
-| vr1_step | vr1 | <= 10 mV | 0.9078 | 1.237 | ss_hot | schematic |
-| comparator_decisions | comp | <= 0 | 0 | 0 | tt | schematic |
-| dac_dnl | dac_blk | <= 0.5 LSB | 0.04979 | 0.106 | ss_cold | schematic |
-| sar_search | reset_tb | <= 0 | 0 | 0 | no corner | RTL in Icarus |
+Every row of the specification and of the project, with its limit, typical and worst figure and
+the view it ran on, is in the datasheet's results table, which `make datasheet` fills from one
+`signoff run signoff/kernelbridge.toml`. In the last such run (four corners, extracted `ddcc_in`
+wherever the conveyor is in the bench) the worst figures were 17.90 dB of gain (ff_hot, vcm = 0),
+12.56 MHz of bandwidth (ss_cold, vcm = 0.4), -56.9 dBc of THD (ss_cold, vcm = 0), 64.0 dB of CMRR
+(ff_hot, seed 14) and 0.51 mV of offset after calibration (ff_hot, seed 6), with 0.858 mA of
+supply current at tt. `signoff run signoff/ddcc_in.toml` passes DRC and LVS of the drawn core
+(24,253 um2) and its `pair_linearity` row.
 
 What is not met yet, and every part not built yet, is listed with its reason in
 `signoff/pending`, which CI prints.
@@ -239,10 +193,10 @@ corner (about 15 minutes on 5 cores) and writes `model/spreads.csv`. `make yield
 | ss_hot | 1000 | 1000 (100.0 %) | 0.873 mV (seed 739) |
 | ff_hot | 1000 | 1000 (100.0 %) | 0.771 mV (seed 376) |
 
-The pre-trim offset at OUT has a sigma of 25 to 29 mV over the samples (3.2 to 3.7 mV at the
-input), well inside the +-22 mV span, and the comparator threshold a sigma of 0.75 to 0.92 mV at
-OUT.
-The model carries no noise, so these yields bound the trim only.
+In `model/spreads.csv` (parameter decks, four corners, seeds 1 to 20, schematic) the pre-trim
+offset at OUT has a sigma of 25 to 29 mV (3.2 to 3.7 mV at the input), well inside the +-22 mV
+span, and the comparator threshold a sigma of 0.75 to 0.92 mV at OUT. The model carries no noise,
+so these yields bound the trim only.
 
 ## SAR layout flow
 
