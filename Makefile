@@ -15,7 +15,7 @@ setup: cosim
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 
 # calibration, then the 100 kHz tone, whole circuit at tt
-demo: setup
+demo: setup layout
 	signoff sim signoff/kernelbridge.toml function --corner tt
 
 test: setup layout unit lint signoff
