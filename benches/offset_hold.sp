@@ -78,17 +78,15 @@ let result = (v(out) - v(vref))*1000/7.943
 set hot = "$&result"
 
 * the far end of the range, both ends at a corner inside it
-let hold = abs($cold)
-let drift = ($cold - $at_home)/(-40 - $home)*1000
-if $home lt 100
+let hold = max(abs($cold), abs($hot))
+let drift = ($hot - $cold)/165*1000
+if $home lt -20
   let hold = abs($hot)
   let drift = ($hot - $at_home)/(125 - $home)*1000
 end
-if $home gt -20
-  if $home lt 100
-    let hold = max(abs($cold), abs($hot))
-    let drift = ($hot - $cold)/165*1000
-  end
+if $home gt 100
+  let hold = abs($cold)
+  let drift = ($cold - $at_home)/(-40 - $home)*1000
 end
 
 echo "offset_hold_mv = $&hold"
