@@ -59,12 +59,19 @@ $(COSIM_DIR)/sar_cosim.so: $(SAR_RTL) Makefile
 $(COSIM_DIR)/param_sequence.so: model/param_sequence.sv Makefile
 	$(call vlnggen_library,param_sequence,model/param_sequence.sv)
 
+# one whole sign-off run of the amplifier, made once for plots and datasheet (about 30 minutes)
+SIGNOFF_RUN := build/signoff/kernelbridge/report.json
+
+$(SIGNOFF_RUN):
+	$(MAKE) setup layout
+	signoff run signoff/kernelbridge.toml
+
 # datasheet pictures in doc/plots from the sign-off run in build/signoff/kernelbridge
-plots:
+plots: $(SIGNOFF_RUN)
 	$(PYTHON) tools/plots.py --yield
 
 # the datasheet's results and yield tables from the same run
-datasheet:
+datasheet: $(SIGNOFF_RUN)
 	$(PYTHON) tools/datasheet.py
 
 # ddcc_in from the kit's generators, in Magic's batch mode (a few seconds)
@@ -87,7 +94,7 @@ SPREADS ?= model/spreads.csv
 YIELD ?= model/yield.txt
 SEEDS ?= 1000
 
-yield:
+yield: setup
 	$(PYTHON) tools/yield.py --spreads $(SPREADS) --output $(YIELD) --seeds $(SEEDS)
 
 # the SAR through the kit's ORFS flow to a routed block, timed at its slow and fast corners
