@@ -135,16 +135,19 @@ XMR mr sum VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 p
 XMRC OUTP vbc mr VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ matches XMLC
 
 * floating class-AB control
+* The floating pfets and their replica sit in wells tied to their own sources. With the wells on
+* VDD, body effect added 0.1 V to their VSG, and at ss_cold the replica stack XOPR + XAPR left the
+* XSP sinks 13 mV, so the idle current fell to 2.4 uA a unit.
 XAN1 OUTP vbn OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating nfet, matches XANR
 XAN2 OUTP vbn OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XAN1
-XAP1 OUTN vbp OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pfet, matches XAPR
-XAP2 OUTN vbp OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XAP1
+XAP1 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pfet, well on OUTP, matches XAPR
+XAP2 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XAP1, shares its well
 XSN1 vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
 XSN2 vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSN1
 XANR vbn vbn an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XAN
 XONR an an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 7/8 of one ddcc_out nfet unit (16/2): idle at 8/7 of the matched value, for THD at ss_cold with the Z copy at ss_hot still inside 0.3 %
 XOPR ap ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 7/8 of one ddcc_out pfet unit, matches XONR
-XAPR vbp vbp ap VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XAP
+XAPR vbp vbp ap ap sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XAP, well on ap
 XSP1 vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit sink
 XSP2 vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XSP1
 
