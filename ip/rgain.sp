@@ -2,14 +2,14 @@
 .subckt rgain X VR1 Z OUT VSS
 
 * R1, two units in parallel
-XR1A X VR1 VSS sky130_fd_pr__res_high_po w=1 l=11.15   $ unit 4.0 kOhm, R1 = 2 kOhm
-XR1B X VR1 VSS sky130_fd_pr__res_high_po w=1 l=11.15   $ matches XR1A
+XR1A X VR1 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ unit 4.0 kOhm (R1 = 2 kOhm), widest drawn width for matching
+XR1B X VR1 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XR1A
 
 * R2, four units in series
-XR2A OUT r2a VSS sky130_fd_pr__res_high_po w=1 l=11.15 $ matches XR1A, R2 = 16 kOhm
-XR2B r2a r2b VSS sky130_fd_pr__res_high_po w=1 l=11.15 $ matches XR1A
-XR2C r2b r2c VSS sky130_fd_pr__res_high_po w=1 l=11.15 $ matches XR1A
-XR2D r2c Z VSS sky130_fd_pr__res_high_po w=1 l=11.15   $ matches XR1A
+XR2A OUT r2a VSS sky130_fd_pr__res_high_po_5p73 l=69.36 $ matches XR1A, R2 = 16 kOhm
+XR2B r2a r2b VSS sky130_fd_pr__res_high_po_5p73 l=69.36 $ matches XR1A
+XR2C r2b r2c VSS sky130_fd_pr__res_high_po_5p73 l=69.36 $ matches XR1A
+XR2D r2c Z VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XR1A
 
 XCF OUT Z sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ 0.40 pF, R2 Cf pole near 25 MHz
 
