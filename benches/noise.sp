@@ -27,7 +27,7 @@ let vn = inoise_spectrum*1e9
 let gain = onoise_spectrum/inoise_spectrum
 
 * R1's two units, referred to the input; 4kTR of 2 kOhm is 5.75 nV/rtHz at 27 C
-let r1_out = sqrt(onoise_r.xamp.xr.xr1a.rbody^2 + onoise_r.xamp.xr.xr1a.rhead^2 + onoise_r.xamp.xr.xr1b.rbody^2 + onoise_r.xamp.xr.xr1b.rhead^2)
+let r1_out = sqrt(onoise_r.xamp.xr.xr1a.x0.rbody^2 + onoise_r.xamp.xr.xr1a.x0.rhead^2 + onoise_r.xamp.xr.xr1b.x0.rbody^2 + onoise_r.xamp.xr.xr1b.x0.rhead^2)
 let r1 = r1_out/gain*1e9
 echo "vn_nv = $&vn"
 echo "r1_noise_nv = $&r1"
