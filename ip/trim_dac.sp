@@ -15,6 +15,8 @@ XMA1 oa rt tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 XMA2 vbp VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMA1
 XMA3 oa oa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ OTA load
 XMA4 vbp oa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XMA3
+XCV1 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF on the dominant pole, 61 deg at ss_cold with the replica string's 0.1 pF
+XCV2 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ matches XCV1
 
 * reference: 16 units into 35.5 replica units (35 in series, then two in parallel), 5.6 uA
 XPR0 sr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ LSB unit, 0.35 uA
@@ -35,43 +37,43 @@ XPR14 sr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XPR15 sr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XSR qR VSS sr VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ always on, copies the bit 4 switch drop
 XCR rt vcp qR VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02   $ matches XC4, same density
-XRS0 rt rs1 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ replica of the R1 unit
-XRS1 rs1 rs2 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS2 rs2 rs3 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS3 rs3 rs4 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS4 rs4 rs5 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS5 rs5 rs6 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS6 rs6 rs7 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS7 rs7 rs8 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS8 rs8 rs9 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS9 rs9 rs10 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS10 rs10 rs11 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS11 rs11 rs12 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS12 rs12 rs13 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS13 rs13 rs14 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS14 rs14 rs15 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS15 rs15 rs16 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS16 rs16 rs17 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS17 rs17 rs18 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS18 rs18 rs19 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS19 rs19 rs20 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS20 rs20 rs21 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS21 rs21 rs22 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS22 rs22 rs23 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS23 rs23 rs24 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS24 rs24 rs25 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS25 rs25 rs26 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS26 rs26 rs27 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS27 rs27 rs28 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS28 rs28 rs29 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS29 rs29 rs30 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS30 rs30 rs31 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS31 rs31 rs32 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS32 rs32 rs33 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS33 rs33 rs34 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS34 rs34 rs35 VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
-XRS35 rs35 VSS VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0, half unit with XRS36
-XRS36 rs35 VSS VSS sky130_fd_pr__res_high_po_5p73 l=69.36   $ matches XRS0
+XRS0 rt rs1 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ R1 unit at a quarter of its width: tracks it within 0.4 % from -40 to 125 C and keeps the string light enough for the OTA loop
+XRS1 rs1 rs2 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS2 rs2 rs3 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS3 rs3 rs4 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS4 rs4 rs5 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS5 rs5 rs6 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS6 rs6 rs7 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS7 rs7 rs8 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS8 rs8 rs9 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS9 rs9 rs10 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS10 rs10 rs11 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS11 rs11 rs12 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS12 rs12 rs13 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS13 rs13 rs14 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS14 rs14 rs15 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS15 rs15 rs16 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS16 rs16 rs17 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS17 rs17 rs18 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS18 rs18 rs19 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS19 rs19 rs20 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS20 rs20 rs21 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS21 rs21 rs22 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS22 rs22 rs23 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS23 rs23 rs24 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS24 rs24 rs25 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS25 rs25 rs26 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS26 rs26 rs27 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS27 rs27 rs28 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS28 rs28 rs29 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS29 rs29 rs30 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS30 rs30 rs31 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS31 rs31 rs32 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS32 rs32 rs33 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS33 rs33 rs34 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS34 rs34 rs35 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
+XRS35 rs35 VSS VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0, half unit with XRS36
+XRS36 rs35 VSS VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
 
 * bit 0, 1 units
 XP0_0 s0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
