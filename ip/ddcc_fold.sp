@@ -11,7 +11,7 @@ XPB2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 
 * fold cascode gate: a replica of the fold cascodes over a level resistor
 XPV1 vcg pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 5 uA
-XNG vcg vcg rl VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XFG, XPG2 and XPGx at their density and L
+XNG vcg vcg rl VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XFG at its density
 XRL rl VSS VSS sky130_fd_pr__res_high_po_1p41 l=110 $ fold level
 
 * wide-swing cascode gate for the summing mirror
@@ -45,40 +45,40 @@ XWR ps pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XWD ps ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink diode, matches XWS1a
 
 * level shifter on Y1
-XFK10 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFK11 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFK12 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFG1 d1 vcg N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA, L of XNG
-XFI1 d1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA load on the loop node, 32 um2 for its share of the drift over seeds
+XFK10 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK11 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK12 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFG1 d1 vcg N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
+XFI1 d1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node, 32 um2 for its share of the drift over seeds
 XCD1 d1 S1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
-XFS1 S1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ shunt, 30 uA, L=1 leaves XFI1 its VSD when hot
+XFS1 S1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, L=1 for a higher VSG, so XFI1 keeps its VSD when hot
 
 * level shifter on Y2
-XFK20 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFK21 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFK22 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFG2 d2 vcg N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA, L of XNG
-XFI2 d2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA load on the loop node, 32 um2 for its share of the drift over seeds
+XFK20 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK21 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK22 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFG2 d2 vcg N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
+XFI2 d2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node, 32 um2 for its share of the drift over seeds
 XCD2 d2 S2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
-XFS2 S2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ shunt, 30 uA, L=1 leaves XFI2 its VSD when hot
+XFS2 S2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, L=1 for a higher VSG, so XFI2 keeps its VSD when hot
 
 * level shifter on Y3
-XFK30 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFK31 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFK32 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFG3 d3 vcg N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA, L of XNG
-XFI3 d3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA load on the loop node, 32 um2 for its share of the drift over seeds
+XFK30 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK31 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFK32 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFG3 d3 vcg N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
+XFI3 d3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node, 32 um2 for its share of the drift over seeds
 XCD3 d3 S3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
-XFS3 S3 d3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ shunt, 30 uA, L=1 leaves XFI3 its VSD when hot
+XFS3 S3 d3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, L=1 for a higher VSG, so XFI3 keeps its VSD when hot
 
 * level shifter on X
-XFKx0 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFKx1 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFKx2 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold sink unit, 3 x 5 uA, 128 um2 for the drift over seeds
-XFGx dx vcg NX VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA, L of XNG
-XFIx dx pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA load on the loop node, 32 um2 for its share of the drift over seeds
+XFKx0 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFKx1 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFKx2 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
+XFGx dx vcg NX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
+XFIx dx pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node, 32 um2 for its share of the drift over seeds
 XCDx dx SX sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
-XFSx SX dx VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ shunt, 30 uA, L=1 leaves XFIx its VSD when hot
+XFSx SX dx VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, L=1 for a higher VSG, so XFIx keeps its VSD when hot
 
 * pair device on Y1
 XPK10 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
@@ -90,7 +90,7 @@ XPK15 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XPK16 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPK17 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPK18 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
-XPG1 OUTN vcg Q1 VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 $ fold cascode, 25 uA, 4 % wider than XPG2 to level Q1 with Q2 when hot
+XPG1 OUTN vcg Q1 VSS sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ fold cascode, 25 uA, 12.5 % wider than XPG2 to level Q1 with Q2 when hot
 
 * pair device on Y2
 XPK20 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
@@ -102,7 +102,7 @@ XPK25 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XPK26 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPK27 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPK28 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
-XPG2 sum vcg Q2 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, L=1 for less DIBL
+XPG2 sum vcg Q2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, density of XNG
 
 * pair device on Y3
 XPK30 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
@@ -114,7 +114,7 @@ XPK35 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XPK36 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPK37 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPK38 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
-XPG3 OUTN vcg Q3 VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 $ fold cascode, 25 uA, 4 % wider than XPG2 to level Q3 with Q2 when hot
+XPG3 OUTN vcg Q3 VSS sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ fold cascode, 25 uA, 12.5 % wider than XPG2 to level Q3 with Q2 when hot
 
 * pair device on X
 XPKx0 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
@@ -126,7 +126,7 @@ XPKx5 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XPKx6 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPKx7 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPKx8 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
-XPGx sum vcg QX VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, L=1 for less DIBL
+XPGx sum vcg QX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, density of XNG
 
 * summing mirror
 XML ml sum VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 47 uA, regular Vt so XMLC keeps its VSD at ff_hot and the mirror stays balanced
