@@ -51,7 +51,7 @@ XFK12 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XFG1 d1 vcg N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
 XFI1 d1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node
 XCD1 d1 S1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
-XFS1 S1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, L=1 for a higher VSG, so XFI1 keeps its VSD when hot
+XFS1 S1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, 0.25 V VSD left at ss_cold; at L=1 its slower loop gave 9.4 % step overshoot
 
 * level shifter on Y2
 XFK20 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
@@ -60,7 +60,7 @@ XFK22 N2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XFG2 d2 vcg N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
 XFI2 d2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node
 XCD2 d2 S2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
-XFS2 S2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, L=1 for a higher VSG, so XFI2 keeps its VSD when hot
+XFS2 S2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XFS1
 
 * level shifter on Y3
 XFK30 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
@@ -69,7 +69,7 @@ XFK32 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XFG3 d3 vcg N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
 XFI3 d3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node
 XCD3 d3 S3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
-XFS3 S3 d3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, L=1 for a higher VSG, so XFI3 keeps its VSD when hot
+XFS3 S3 d3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XFS1
 
 * level shifter on X
 XFKx0 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 3 x 5 uA
@@ -78,7 +78,7 @@ XFKx2 NX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XFGx dx vcg NX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
 XFIx dx pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node
 XCDx dx SX sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 70 deg in the shifter loop
-XFSx SX dx VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, L=1 for a higher VSG, so XFIx keeps its VSD when hot
+XFSx SX dx VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XFS1
 
 * pair device on Y1
 XPK10 Q1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
