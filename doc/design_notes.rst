@@ -617,3 +617,118 @@ the 16 seeds, against 17.93 dB and 0.083 dB at ff_hot, so a few percent of parts
 18.3 dB at ss_cold. The draw is not the one of earlier runs, because the lift units added to
 ``ddcc_fold`` changed the instance order. The spread itself is no wider than the 0.125 dB that the
 Z copy note gives. Centring the gain over temperature is the fix to weigh.
+
+The trimmed offset drifted with the fold nodes
+----------------------------------------------
+
+A part is trimmed once and then heats or cools with its code held. The ``offset_hold`` bench finds
+the nearest code at the corner's own temperature with the trim inputs on fixed levels and reads the
+offset at the far end of -40 to 125 C. On the first run (seeds 1 to 16, extracted ``ddcc_in``) it
+gave up to 1.86 mV at tt, 2.21 mV at ss_cold, 1.90 mV at ss_hot and 4.06 mV at ff_hot, where 12 of
+16 seeds left 1.5 mV. The nominal netlist at tt already moved from -0.116 mV at -40 C to +1.020 mV
+at 125 C, so about 6.9 uV/C of it was systematic.
+
+Zero-volt probes on the X driver, the Z copy, R1 and R2 in a scratch copy of the bench's deck (tt,
+nominal, code 32, extracted ``ddcc_in``) put all of the systematic part in the conveyor's own X-loop
+offset. V(X) - V(VR1) with equal inputs went from +0.20 mV at -40 C to -0.92 mV at 125 C. The trim
+DAC at code 32, the Z copy against the X current and the buffer's offset moved OUT by less than
+0.5 mV together, under 0.06 mV at the input.
+
+The currents into OUTN and OUTP balance the pairs against the fold sinks and the summing mirror. The
+fold cascodes of Q2 and QX drain into the mirror's input, which sits at 0.63 V cold and 0.91 V hot,
+while those of Q1 and Q3 drain into OUTN at 0.49 to 0.56 V. Through the DIBL of the L = 0.5 cascodes
+Q2 and QX sat 0.6 mV above Q1 and Q3 at -40 C and 3.6 mV above at 125 C (4.9 mV at ff_hot). The
+16/2 fold sinks run at 0.14 to 0.16 V of VDS, the edge of saturation once hot, so that difference
+became a current. The sinks' imbalance went from -24 to -205 nA over the range, 92 % of the change,
+and the mirror carried the other 8 %. Against the pairs' 176 uS this is the -1.12 mV.
+
+Longer cascodes (all at L = 1, at 40/1, or at 20/2) only halved it, because Q still moved 2.2 mV at
+125 C (0.67 to 0.72 mV over the range at tt). The fix that holds is to size the OUTN-side cascodes
+XPG1 and XPG3 12.5 % wider than XPG2 and XPGx, which levels the fold nodes when hot. The nominal drift
+over the range is now -0.073 mV at tt, +0.064 mV at ff_hot and +0.024 mV at ss_cold (scratch copy of
+the bench, code 32), all under 0.6 uV/C.
+
+The part that follows the seed was split by shifting each group's gates by 1 mV in the same scratch
+deck and scaling by the kit's Avt. At tt the shifter loads XFI carry 0.54 mV of drift sigma over the
+range, the shifter sinks XFK 0.37, the summing mirror 0.32, the shunts XFS 0.27 and the pair fold
+sinks 0.26 mV, 0.84 mV in all (5.1 uV/C, against 4.7 uV/C measured over the 16 seeds). At ff_hot
+XFI's share doubles to 1.04 mV, because XFI loses VSD when hot and its current falls from 5.25 to
+4.35 uA.
+
+Three attempts at the seed part are recorded, each with the systematic fix in place
+(``offset_hold``, seeds 1 to 16, extracted ``ddcc_in``):
+
+1. Shunts XFS at 20/1, whose higher VSG leaves XFI its VSD when hot, with XFI at 8/4: ff_hot 0.12
+   to 1.53 mV with one seed over, ss_hot one seed over at 2.07 mV. The shunts' slower loops took
+   the ``step`` overshoot to 9.4 % at ss_hot and ff_hot (next note), so they were backed out.
+2. The same with the shifter sinks XFK at 32/4 and the fold cascodes at L = 1: ff_hot 0.04 to 1.39
+   mV, met, but the cascodes raised the X-loop gain from 59 to 73 dB, ``ddcc_stability`` fell to
+   40 degrees and the step overshot 26 to 41 %, and at ss_cold ``shifter_headroom`` fell to 119 mV
+   and ``stack_saturation`` to -76 mV.
+3. Shunts back at 20/0.5 and XFI at 8/4: ff_hot 0.14 to 2.04 mV, 6 of 16 over.
+
+As built (shunts at 20/0.5, XFI at 4/2) the row gives 0.86 mV at worst at tt, 1.84 mV at ss_cold
+(one seed over), 1.81 mV at ss_hot (one seed over) and 2.24 mV at ff_hot (five seeds over), with a
+drift sigma near 5 uV/C. The budget of about 6 uV/C on the worst seed needs roughly half that
+sigma. The remaining seed part is spread over five current setters that all sit in the shifter
+loops, and doubling the area of one of them moves the sigma by a tenth at most, so the fix left is
+more area in all five together, which the shifter loops' speed and the headroom at ss_cold must
+then be shown to survive. ``offset_hold`` stays in ``signoff/pending`` with this figure.
+
+The shifter shunts at L = 1 slowed the step
+-------------------------------------------
+
+With the shunts XFS at 20/1 (first attempt above), ``step`` overshot 9.4 % at ss_hot and 9.3 % at
+ff_hot and 8.2 % at tt, against 2.5 % before (nominal, extracted ``ddcc_in``, with the gain
+resistors already on 5.73 um units). Each shunt closes its shifter loop, and at L = 1 its gate
+and gm slow that loop. With the shunts back at 20/0.5 the same bench gives 4.1 % at ss_hot and 1.8 %
+at ff_hot.
+
+The class-AB replica stack did not fit under 1.62 V
+---------------------------------------------------
+
+The output units of ``ddcc_out`` idled at 8.8 uA at tt and 2.3 uA at ss_cold, which left THD at
+-56.9 dBc there (``thd``, ss_cold, nominal, extracted ``ddcc_in``). An operating point of the
+``op_ddcc`` deck at ss_cold (vcm = 0) showed why. The P-side replica XOPR and XAPR took 1.607 V
+of the 1.62 V supply, so vbp sat at 13 mV and the unit sinks XSP carried 1.42 uA each instead of
+about 4.9 uA. XAP and XAPR had their wells on VDD, and the body effect put their |Vt| at 0.80 V
+against 0.69 V for the output pfets. The floating pfets then carried only 2.8 uA each, the floating
+nfets took the rest of the 47.5 uA fold current (21 uA each against 9 uA in their replica), and
+the N-side output units were left 64 mV below their replica's VGS.
+
+XAP1 and XAP2 now share a well on OUTP and XAPR has its own well on its source. The idle at ss_cold
+rose to 3.8 uA a unit (8.9, 8.5 and 12.9 uA at tt, ss_hot and ff_hot), and THD at ss_cold to
+-65.1 dBc. Wider floating devices, L = 1 floats and larger replicas all raised the idle further at
+ss_cold but cost 1 to 3 dB of THD at ff_hot, where the Z copy's second harmonic sets THD.
+
+The trim reference lost its margin to the replica string's capacitance
+----------------------------------------------------------------------
+
+The gain resistors moved to 5.73 um units for their match (R2/R1 sigma from 0.76 % to 0.11 % over
+16 seeds). The trim DAC's replica of R1, which sets the trim's unit current, first moved with them,
+and its 37 units put about 1.6 pF along the string. A scratch copy of the ``dac`` deck with the
+reference OTA's loop broken at XMA1's gate gave 35 degrees at tt and ss_cold and 37 at ff_hot,
+against 48 to 65 before. The replica string is now made of 1.41 um units of the same resistance,
+which track the 5.73 um unit within 0.36 % from -40 to 125 C (an operating point of both units,
+nominal), and 1.7 pF of MIM on the OTA's output moves its dominant pole down. The broken loop then
+gives 61 degrees at ss_cold (a scratch copy with the units 16.13 um long instead of 16.17), and the new ``dac_ref`` bench, which reads the closed-loop
+peaking from VREF to the top of the string, gives 0.18 dB at worst against 4.9 dB for the string of
+5.73 um units without the capacitor.
+
+A temperature sweep in DC solved every point from scratch
+---------------------------------------------------------
+
+The first ``offset_hold`` deck swept ``dc temp -40 125 1`` at the held code and took 9 minutes at
+tt. Every point of the sweep fell back to gmin stepping, as the first operating point of this
+netlist does, even with 1 C steps and 1,000 iterations allowed. The bench now sets the code with
+``alter`` on one source whose level B-sources decode into the six trim bits, and reads three
+operating points with ``option temp``, which takes 40 s. Its first form also divided by zero at
+ss_cold, where the corner's own temperature is the cold end, because ngspice evaluates a ``let``
+inside an untaken branch too; each division now sits only in the branch that uses it.
+
+make demo, make plots and make datasheet failed on a fresh clone
+----------------------------------------------------------------
+
+``make demo`` ran the ``function`` bench, which needs the drawn core, without drawing it, and
+``make plots`` and ``make datasheet`` read a sign-off run that a fresh clone does not have. ``demo``
+now draws the core first, and ``plots`` and ``datasheet`` make the sign-off run when it is missing.
