@@ -732,3 +732,37 @@ make demo, make plots and make datasheet failed on a fresh clone
 ``make demo`` ran the ``function`` bench, which needs the drawn core, without drawing it, and
 ``make plots`` and ``make datasheet`` read a sign-off run that a fresh clone does not have. ``demo``
 now draws the core first, and ``plots`` and ``datasheet`` make the sign-off run when it is missing.
+
+The gain spread over seeds at ss_cold
+-------------------------------------
+
+The ``gain_3sigma`` row holds the mean and three sigma of the CMRR run's gain (16 seeds) to the
+specification's 17.7 to 18.3 dB. Before this work ss_cold gave a mean of 18.092 dB and a sigma of
+0.107 dB (18.414 dB), and ff_hot 17.928 dB and 0.083 dB (17.679 dB). Per-seed figures of different
+benches cannot be compared, because a seed draws other devices on another netlist (the Z copy's
+error inside the CMRR run and ``zcopy``'s at the same seed correlate at r = 0.14). So a scratch copy
+of each CMRR run, at the same seed with 0 V probes in R1 and R2, split each gain exactly into the
+follow ratio, R2/R1, the Z copy I_R2/I_R1 and the buffer, and each term's covariance with the gain
+gave its share. At ss_cold R2/R1 carried 27 %, the Z copy 50 % and the follow ratio 23 %. At ff_hot
+the follow ratio carried 53 % and R2/R1 41 %.
+
+Three attempts are recorded (``cmrr``, seeds 1 to 16, vcm = 0, extracted ``ddcc_in``):
+
+1. R1, R2 on 5.73 um res_high_po units of the same 4 kOhm, which the kit's generator draws. R2/R1
+   sigma fell from 0.76 to 0.11 %, and the gain gave 18.074 dB and 0.097 dB at ss_cold (18.365 dB)
+   and 17.910 and 0.070 dB at ff_hot (17.701 dB).
+2. The class-AB idle held at ss_cold (The class-AB replica stack did not fit under 1.62 V). With
+   both changes and the fold changes of the drift note, ss_cold gives 18.074 and 0.082 dB (18.321
+   dB) and 18.307 dB at vcm = 0.4, ff_hot 17.909 and 0.068 dB (17.705 dB). The Z copy now carries
+   about 65 % of the ss_cold variance.
+3. More output units in ``ddcc_out``, on the netlist before the fold changes. Ten 16/2 units a side
+   gave 18.262 dB at ss_cold but ``z_copy`` 0.319 % at ss_hot and THD -59.2 dBc at ff_hot, and no
+   width of the cascodes brought ``z_copy`` under 0.3 %. Eight units a side gave 18.285 dB, with
+   ``z_copy`` 0.288 % at ss_hot and THD -59.7 dBc at ff_hot against the ``thd_margin`` row's -60,
+   so it was not kept. The fold changes since then left ff_hot at -62.6 dBc, so eight units is the
+   first candidate to run again on the whole row set.
+
+The means also sit apart: ss_cold's nominal gain is 18.034 dB and ff_hot's 17.901 dB, where the
+follow ratio at vcm = 0 loses 0.12 dB with the pair units at the edge of saturation (the
+``pair_match`` row) and the buffer's finite loop gain 0.04 dB. ``gain_3sigma`` stays in
+``signoff/pending`` at ss_cold.
