@@ -67,12 +67,12 @@ It also needs ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenR
 OpenROAD flow scripts at `$FLOW_HOME`, KLayout and the sky130A kit at `$PDK_ROOT`.
 
 ```
-make demo    # builds the SAR library, calibrates, then amplifies a 100 kHz tone at tt
+make demo    # builds the SAR library, draws the core, calibrates, then amplifies a 100 kHz tone at tt
 make test    # draws ddcc_in, unit tests, SAR lint, then signoff run on every configuration in signoff/
 make flow    # the SAR through the kit's OpenROAD flow to a routed block, then its slack at both corners
 make spreads # the model's parameters over 20 mismatch samples of the schematic at each corner
 make yield   # calibration yield of the model over 1,000 parameter sets a corner
-make plots   # the datasheet's plots from build/signoff/kernelbridge and model/yield.txt
+make plots   # the datasheet's plots from build/signoff/kernelbridge (run first if missing) and model/yield.txt
 make datasheet # the datasheet's results and yield tables from the same run
 ```
 
@@ -188,14 +188,14 @@ corner (about 15 minutes on 5 cores) and writes `model/spreads.csv`. `make yield
 
 | corner | parameter sets | within 1.5 mV | worst residual |
 |---|---|---|---|
-| tt | 1000 | 1000 (100.0 %) | 0.798 mV (seed 302) |
-| ss_cold | 1000 | 1000 (100.0 %) | 0.782 mV (seed 68) |
-| ss_hot | 1000 | 1000 (100.0 %) | 0.873 mV (seed 739) |
-| ff_hot | 1000 | 1000 (100.0 %) | 0.771 mV (seed 376) |
+| tt | 1000 | 1000 (100.0 %) | 0.715 mV (seed 768) |
+| ss_cold | 1000 | 1000 (100.0 %) | 0.717 mV (seed 118) |
+| ss_hot | 1000 | 1000 (100.0 %) | 0.613 mV (seed 952) |
+| ff_hot | 1000 | 1000 (100.0 %) | 0.678 mV (seed 641) |
 
 In `model/spreads.csv` (parameter decks, four corners, seeds 1 to 20, schematic) the pre-trim
-offset at OUT has a sigma of 25 to 29 mV (3.2 to 3.7 mV at the input), well inside the +-22 mV
-span, and the comparator threshold a sigma of 0.75 to 0.92 mV at OUT. The model carries no noise,
+offset at OUT has a sigma of 26 to 31 mV (3.3 to 3.9 mV at the input), well inside the +-22 mV
+span, and the comparator threshold a sigma of 0.83 to 0.98 mV at OUT. The model carries no noise,
 so these yields bound the trim only.
 
 ## SAR layout flow
