@@ -106,6 +106,55 @@ the input is +22.4 mV at code 0 and -21.8 mV at code 63 (``dac``, tt, nominal, e
 ``ddcc_in``). The residual after calibration is at most half an LSB plus
 the comparator's offset divided by the gain.
 
+Offset over temperature
+-----------------------
+
+The code found at enable is held until EN falls, so the offset moves when the part heats or cools
+after calibration. The ``offset_hold`` bench finds the nearest code at the corner's own temperature
+with the trim inputs on fixed levels and reads the input-referred offset with that code at the far
+end of -40 to 125 C (both ends at tt). The nominal part drifts by less than 0.6 uV/C at every corner
+(scratch copy of the bench, code 32, extracted ``ddcc_in``), so the drift is set by mismatch.
+Over seeds 1 to 16 (``offset_hold``, extracted ``ddcc_in``) the typical drift is 2.6 uV/C at tt
+(the median of the seeds' magnitudes, with a sigma of 4.6 uV/C), and the worst is 14.7 uV/C at
+ff_hot. The offset at the far end is at most 0.86 mV at tt, 1.84 mV at ss_cold, 1.81 mV at ss_hot
+and 2.24 mV at ff_hot, where 5 of the 16 seeds exceed the specification's 1.5 mV, and the
+``offset_hold`` row stands in ``signoff/pending``.
+
+A part that must hold 1.5 mV over the whole range should be calibrated again (EN low, then high)
+once its temperature has moved by more than 75 C since the last enable. Half an LSB of residual
+and the worst drift above, 14.7 uV/C, reach 1.5 mV after about 78 C.
+
+Gain over mismatch
+------------------
+
+The gain rests on matched resistors, the pairs and the class-AB copy, so it spreads over mismatch.
+Over seeds 1 to 16 of the ``cmrr`` run (10 kHz, extracted ``ddcc_in``) its sigma is 0.060 to
+0.082 dB, and the mean plus or minus three sigma spans these ranges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcm = 0
+     - vcm = 0.4 V
+   * - tt
+     - 17.82 to 18.24 dB
+     - 17.84 to 18.25 dB
+   * - ss_cold
+     - 17.83 to 18.32 dB
+     - 17.81 to 18.31 dB
+   * - ss_hot
+     - 17.84 to 18.20 dB
+     - 17.86 to 18.21 dB
+   * - ff_hot
+     - 17.71 to 18.11 dB
+     - 17.79 to 18.21 dB
+
+At ss_cold the upper end lies 0.02 dB beyond the specification's 18.3 dB, and the
+``gain_3sigma`` row stands in ``signoff/pending``. THD for the 100 kHz tone at 0.8 Vpp is -68.9 dBc
+at tt, -64.1 dBc at ss_cold, -68.2 dBc at ss_hot and -62.6 dBc at ff_hot (``thd``, vcm = 0 and
+0.4 V alike within 0.1 dB, nominal, extracted ``ddcc_in``).
+
 Real-number model
 -----------------
 

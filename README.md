@@ -49,11 +49,13 @@ at VREF, so OUT = VREF + (R2/R1)(INP - INN) - R2 I_trim.
 
 Every row of the specification and of the project, with its limit, typical and worst figure and
 the view it ran on, is in the datasheet's results table, which `make datasheet` fills from one
-`signoff run signoff/kernelbridge.toml`. In the last such run (four corners, extracted `ddcc_in`
-wherever the conveyor is in the bench) the worst figures were 17.90 dB of gain (ff_hot, vcm = 0),
-12.56 MHz of bandwidth (ss_cold, vcm = 0.4), -56.9 dBc of THD (ss_cold, vcm = 0), 64.0 dB of CMRR
-(ff_hot, seed 14) and 0.51 mV of offset after calibration (ff_hot, seed 6), with 0.858 mA of
-supply current at tt. `signoff run signoff/ddcc_in.toml` passes DRC and LVS of the drawn core
+`signoff run signoff/kernelbridge.toml`. In the CI run of this version (four corners, extracted
+`ddcc_in` wherever the conveyor is in the bench) the gain over 16 seeds had a sigma of 0.060 to
+0.082 dB, with its mean plus three sigma at 18.32 dB at ss_cold, and THD was -62.6 dBc at worst
+(ff_hot) and -64.1 dBc at ss_cold. With the trim code held, the offset drifts 2.6 uV/C typically
+and 14.7 uV/C on the worst seed (`offset_hold`, ff_hot), so a part should be calibrated again after
+a temperature change of more than 75 C (datasheet, Offset over temperature). The datasheet's table
+holds every other row's worst figure. `signoff run signoff/ddcc_in.toml` passes DRC and LVS of the drawn core
 (24,253 um2) and its `pair_linearity` row.
 
 What is not met yet, and every part not built yet, is listed with its reason in
