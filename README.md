@@ -80,8 +80,9 @@ make datasheet # the datasheet's results and yield tables from the same run
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 18 to 21 minutes, most of it in the
-whole-circuit calibration transients and the model bench.
+On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 18 to 21 minutes before the
+`offset_hold` and `dac_ref` rows were added, most of it in the whole-circuit calibration transients
+and the model bench. The `offset_hold` row adds 64 runs of about 40 s each.
 
 ## Ports
 
