@@ -12,14 +12,14 @@ VINN inn_src 0 dc {vcm}
 RINP inp_src inp 100
 RINN inn_src inn 100
 
-* trim bits from the code on VCODE, stepped with alter; CAL and HALF off
-VCODE code 0 dc 0
-BD0 d0 0 v={vdd}*(floor(v(code)) - 2*floor(v(code)/2))
-BD1 d1 0 v={vdd}*(floor(v(code)/2) - 2*floor(v(code)/4))
-BD2 d2 0 v={vdd}*(floor(v(code)/4) - 2*floor(v(code)/8))
-BD3 d3 0 v={vdd}*(floor(v(code)/8) - 2*floor(v(code)/16))
-BD4 d4 0 v={vdd}*(floor(v(code)/16) - 2*floor(v(code)/32))
-BD5 d5 0 v={vdd}*floor(v(code)/32)
+* trim bits on plain level sources, set by alter. Bits decoded by B-sources with floor() sent
+* the operating point at code 32 into ngspice's transient fallback at ss_cold.
+VD0 d0 0 dc 0
+VD1 d1 0 dc 0
+VD2 d2 0 dc 0
+VD3 d3 0 dc 0
+VD4 d4 0 dc 0
+VD5 d5 0 dc 0
 VLO lo 0 0
 VHI hi 0 {vdd}
 XAMP inp inn vref ibias out lo hi lo d0 d1 d2 d3 d4 d5 vdd 0 kb_amp
@@ -35,39 +35,60 @@ set num_threads=1
 op
 let result = v(tsense)
 set home = "$&result"
+let result = v(vdd)
+set supply = "$&result"
 
-* search MSB first as the SAR does: a bit stays set while OUT is above VREF
+* Six trials MSB first as the SAR does (a bit stays set while OUT is above VREF), then the code
+* found (100), the next one up (101) and the nearer of the two (102). ngspice substitutes $&
+* inside a nested block when the block opens, so every $& here sits at the loop's own level.
 set code = 0
-foreach weight 32 16 8 4 2 1
-  let trial = $code + $weight
-  set trial = "$&trial"
-  alter vcode dc = $trial
-  op
-  if v(out) gt v(vref)
-    set code = $trial
-  end
-end
+set best = 0
+set at_home = 0
+foreach weight 32 16 8 4 2 1 100 101 102
+  let target = ($weight lt 64)*($code + $weight) + ($weight eq 100)*$code
+  let target = target + ($weight eq 101)*min($code + 1, 63) + ($weight eq 102)*$best
+  set target_s = "$&target"
 
-* the search truncates, so the next code up may be nearer
-alter vcode dc = $code
-op
-let result = (v(out) - v(vref))*1000/7.943
-set at_home = "$&result"
-set best = $code
-if $code lt 63
-  let trial = $code + 1
-  set trial = "$&trial"
-  alter vcode dc = $trial
+  let rest = target
+  let level = $supply*(rest - 2*floor(rest/2))
+  alter vd0 dc = $&level
+  let rest = floor(rest/2)
+  let level = $supply*(rest - 2*floor(rest/2))
+  alter vd1 dc = $&level
+  let rest = floor(rest/2)
+  let level = $supply*(rest - 2*floor(rest/2))
+  alter vd2 dc = $&level
+  let rest = floor(rest/2)
+  let level = $supply*(rest - 2*floor(rest/2))
+  alter vd3 dc = $&level
+  let rest = floor(rest/2)
+  let level = $supply*(rest - 2*floor(rest/2))
+  alter vd4 dc = $&level
+  let rest = floor(rest/2)
+  let level = $supply*(rest - 2*floor(rest/2))
+  alter vd5 dc = $&level
+
   op
   let result = (v(out) - v(vref))*1000/7.943
-  if abs(result) lt abs($at_home)
-    set best = $trial
-    set at_home = "$&result"
+  set result_s = "$&result"
+  if $weight lt 64
+    if $result_s gt 0
+      set code = $target_s
+    end
+  end
+  if $weight eq 100
+    set at_home = $result_s
+    set best = $target_s
+  end
+  if $weight eq 101
+    if abs($result_s) lt abs($at_home)
+      set best = $target_s
+      set at_home = $result_s
+    end
   end
 end
 
 * the nearest code, held at both ends of the range
-alter vcode dc = $best
 option temp = -40
 op
 let result = (v(out) - v(vref))*1000/7.943

@@ -2,6 +2,7 @@
 .param vcm=0.2 en_at=1 tone=0 tone_at=0 vdd_start=0 ramp=1u
 .include ../ip/kernelbridge.sp
 .include whole_circuit.inc
+.include host_sink.inc
 
 .control
 set num_threads=1

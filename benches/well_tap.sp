@@ -2,6 +2,7 @@
 .param vcm=0.2 en_at=1 tone=0 tone_at=0 vdd_start=0 ramp=20n
 .include ../ip/kernelbridge.sp
 .include whole_circuit.inc
+IBIAS ibias 0 10u
 
 .control
 set num_threads=1

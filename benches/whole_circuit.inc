@@ -1,8 +1,7 @@
-* whole kernelbridge with its bench sources; the decks set en_at, tone, tone_at, vdd_start and ramp
+* whole kernelbridge with its bench sources; the decks set en_at, tone, tone_at, vdd_start and ramp, and feed IBIAS
 VDD vdd 0 dc {vdd} pwl(0 {vdd_start} {ramp} {vdd})
 VREF vref_src 0 0.8
 RREF vref_src vref 10
-IBIAS ibias 0 10u
 
 * inputs through 100 ohm, the tone starts at tone_at
 VINP inp_src 0 dc {vcm} sin({vcm} {tone/2} 100k {tone_at} 0 0)

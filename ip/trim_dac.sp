@@ -8,7 +8,8 @@ XMB3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMB4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XMB1
 XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ OTA tail, 2.5 uA, matches XMB1
 XMC vcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode bias sink, 2.5 uA, matches XMB1
-XMCP vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ VSG of a cascode plus 0.3 V
+XRCP VDD acp VSS sky130_fd_pr__res_high_po_0p35 l=110   $ 150 kOhm, 0.37 V at 2.5 uA for the unit and switch below each cascode
+XMCP vcp vcp acp VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ density of XC0, well on VDD as the cascodes'
 
 * OTA forcing VREF on the replica string
 XMA1 oa rt tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ low gm for a dominant pole on vbp
@@ -36,7 +37,7 @@ XPR13 sr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XPR14 sr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XPR15 sr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XSR qR VSS sr VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ always on, copies the bit 4 switch drop
-XCR rt vcp qR VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02   $ matches XC4, same density
+XCR rt vcp qR VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02   $ matches XC4, same density
 XRS0 rt rs1 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ R1 unit at a quarter of its width: tracks it within 0.4 % from -40 to 125 C and keeps the string light enough for the OTA loop
 XRS1 rs1 rs2 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
 XRS2 rs2 rs3 VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
@@ -78,7 +79,7 @@ XRS36 rs35 VSS VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
 * bit 0, 1 units
 XP0_0 s0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XS0 q0 Db0 s0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on for D high, VSG near 1.4 V
-XC0 Z vcp q0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cascode, 0.35 uA per 0.42 um
+XC0 Z vcp q0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cascode, 0.35 uA per 0.42 um
 XSD0 VSS D0 s0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, matches XS0
 XIN0 Db0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum inverter
 XIP0 Db0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum inverter
@@ -87,7 +88,7 @@ XIP0 Db0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XP1_0 s1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XP1_1 s1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XS1 q1 Db1 s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ drop of XS0
-XC1 Z vcp q1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ density of XC0
+XC1 Z vcp q1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ density of XC0
 XSD1 VSS D1 s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, matches XS1
 XIN1 Db1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum inverter
 XIP1 Db1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum inverter
@@ -98,7 +99,7 @@ XP2_1 s2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XP2_2 s2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XP2_3 s2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XS2 q2 Db2 s2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ drop of XS0
-XC2 Z vcp q2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ density of XC0
+XC2 Z vcp q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ density of XC0
 XSD2 VSS D2 s2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, matches XS2
 XIN2 Db2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum inverter
 XIP2 Db2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum inverter
@@ -113,7 +114,7 @@ XP3_5 s3 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XP3_6 s3 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XP3_7 s3 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XS3 q3 Db3 s3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drop of XS0
-XC3 Z vcp q3 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   $ density of XC0
+XC3 Z vcp q3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   $ density of XC0
 XSD3 VSS D3 s3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ dump switch, matches XS3
 XIN3 Db3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum inverter
 XIP3 Db3 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum inverter
@@ -136,7 +137,7 @@ XP4_13 s4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XP4_14 s4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XP4_15 s4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XS4 q4 Db4 s4 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ drop of XS0
-XC4 Z vcp q4 VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02   $ density of XC0
+XC4 Z vcp q4 VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02   $ density of XC0
 XSD4 VSS D4 s4 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ dump switch, matches XS4
 XIN4 Db4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum inverter
 XIP4 Db4 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum inverter
@@ -175,7 +176,7 @@ XP5_29 s5 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XP5_30 s5 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XP5_31 s5 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XS5 q5 Db5 s5 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   $ drop of XS0
-XC5 Z vcp q5 VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.5 ad=3.8976 as=3.8976 pd=27.46 ps=27.46   $ density of XC0
+XC5 Z vcp q5 VDD sky130_fd_pr__pfet_01v8_lvt w=13.44 l=0.5 ad=3.8976 as=3.8976 pd=27.46 ps=27.46   $ density of XC0
 XSD5 VSS D5 s5 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   $ dump switch, matches XS5
 XIN5 Db5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum inverter
 XIP5 Db5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum inverter
@@ -190,8 +191,8 @@ XPK5 sk vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XPK6 sk vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XPK7 sk vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XSK qK VSS sk VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ always on, copies the bit 3 switch drop
-XCK nc vcp qK VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   $ matches XC3
-XNCD nc nc nb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode diode, 2.8 uA, lvt keeps nc low for the copy cascodes
+XCK nc vcp qK VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   $ matches XC3
+XNCD nc nc nb VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ cascode diode, 2.8 uA, lvt and four times the copies' width keep nc low, so XCK keeps its VSD at ss_cold
 XND0 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sink unit, 0.35 uA, lvt leaves the cascode 0.3 V
 XND1 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XND0
 XND2 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XND0
@@ -232,10 +233,10 @@ XNS28 ns nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XNS29 ns nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XND0
 XNS30 ns nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XND0
 XNS31 ns nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XND0
-XNSC0 Z nc ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XNCD
-XNSC1 Z nc ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XNCD
-XNSC2 Z nc ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XNCD
-XNSC3 Z nc ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XNCD
+XNSC0 Z nc ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy cascode, 2.8 uA
+XNSC1 Z nc ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy cascode, 2.8 uA
+XNSC2 Z nc ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy cascode, 2.8 uA
+XNSC3 Z nc ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy cascode, 2.8 uA
 
 * half-LSB sink: one unit split by two matched cascodes
 XNH1 nh1 nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XND0

@@ -211,3 +211,48 @@ def test_results_table_picks_the_worst_side():
     for values in ([("a", -60.0, "s"), ("b", -52.0, "s")], [("b", -52.0, "s"), ("a", -60.0, "s")]):
         assert results_table.worst(values, None, -55.0)[0] == "b"
     assert results_table.limit_text(17.7, 18.3, "dB") == ">= 17.7 and <= 18.3 dB"
+
+
+def test_release_supply_interpolates_the_band_edge():
+    supply = np.array([1.98, 1.62, 1.5, 1.44, 1.38])
+    output = np.array([0.80, 0.79, 0.77, 0.74, 0.60])
+    # 0.79 is the reference; the band edge of 50 mV lies between 1.44 V (0.05 off) and 1.38 V
+    edge = measure.release_supply(supply, output, 0.79)
+    assert edge == pytest.approx(1.44, abs=1e-9)
+    output[3] = 0.76
+    edge = measure.release_supply(supply, output, 0.79)
+    assert 1.38 < edge < 1.44
+
+
+def test_release_supply_walks_from_the_top_in_any_order():
+    supply = np.array([1.2, 1.26, 1.32, 1.98, 1.8])
+    output = np.array([0.1, 0.6, 0.78, 0.79, 0.79])
+    assert measure.release_supply(supply, output, 0.79) == pytest.approx(
+        1.26 + 0.06 * (0 - 0.14) / (-0.04 - 0.14))
+
+
+def test_release_supply_fails_off_band_at_the_top():
+    with pytest.raises(measure.MeasureError):
+        measure.release_supply(np.array([1.98, 1.8]), np.array([0.02, 0.79]), 0.79)
+
+
+def test_supply_sweep_finds_a_latched_branch(tmp_path, capsys):
+    steps = np.arange(22.0)
+    supply = np.interp(steps, [0, 2, 3, 10, 11, 12, 13, 14, 21], [0, 1.0, 1.2, 1.62, 1.8, 1.98, 1.8, 1.62, 1.2])
+    output = np.where(supply >= 1.3, 0.79, 0.02)
+    # a second state on the rising branch up to 1.5 V
+    output[:8] = 0.02
+    with open(tmp_path / "supply_sweep.dat", "w") as handle:
+        handle.write("v-sweep v(out) v(vdd) v(ibias) v(corner)\n")
+        for step, vdd, out in zip(steps, supply, output):
+            handle.write(f"{step:.6e} {out:.6e} {vdd:.6e} 0.4 1.62\n")
+    time = np.linspace(0, 32e-6, 3201)
+    ramp_supply = np.interp(np.interp(time, [0, 20e-6, 22e-6, 32e-6], [0, 12, 12, 21]),
+                            [0, 2, 3, 10, 11, 12, 13, 14, 21], [0, 1.0, 1.2, 1.62, 1.8, 1.98, 1.8, 1.62, 1.2])
+    write_record(tmp_path / "supply_ramp.dat", time,
+                 {"v(out)": np.where(ramp_supply >= 1.3, 0.79, 0.02), "v(vdd)": ramp_supply})
+    measure.run_supply_sweep(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["release_up_v"]) > 1.44
+    assert 1.26 < float(figures["release_down_v"]) < 1.32
+    assert float(figures["release_vdd_v"]) == float(figures["release_up_v"])

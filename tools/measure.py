@@ -159,9 +159,60 @@ def run_function(folder):
     print(f"offset_mv = {abs(residual) * 1e3 / GAIN:.4f}")
 
 
+def release_supply(supply, output, reference, band=0.05):
+    """Supply of a branch, walked down from its top, at which OUT first leaves reference +- band.
+
+    The crossing is interpolated between the last point inside the band and the first outside it.
+    A branch that stays inside down to its last point gives that point's supply."""
+    order = np.argsort(-supply)
+    supply, error = supply[order], np.abs(output[order] - reference) - band
+    if error[0] > 0:
+        raise MeasureError("OUT is off its reference at the top of the branch")
+    outside = np.nonzero(error > 0)[0]
+    if not len(outside):
+        return supply[-1]
+    bad = outside[0]
+    good = bad - 1
+    return supply[good] + (supply[bad] - supply[good]) * (0 - error[good]) / (error[bad] - error[good])
+
+
+def run_supply_sweep(folder):
+    names = ["v(out)", "v(vdd)", "v(ibias)", "v(corner)"]
+    sweep, columns = read_wrdata(os.path.join(folder, "supply_sweep.dat"), names, scale="v-sweep")
+    supply, output = columns["v(vdd)"], columns["v(out)"]
+    corner = columns["v(corner)"][0]
+    top = np.argmax(supply)
+    up = np.arange(len(supply)) <= top
+    at_corner = np.nonzero(up & (np.abs(supply - corner) < 1e-6))[0]
+    if not len(at_corner):
+        raise MeasureError(f"the sweep has no point at the corner's supply of {corner} V")
+    reference = output[at_corner[0]]
+    if abs(reference - 0.8) > 0.3:
+        raise MeasureError("OUT is far from VREF at the corner's supply: no working operating point")
+    rising = release_supply(supply[up], output[up], reference)
+    falling = release_supply(supply[top:], output[top:], reference)
+
+    # the ramp, from its top down on each side
+    time, ramp = read_wrdata(os.path.join(folder, "supply_ramp.dat"), ["v(out)", "v(vdd)"])
+    ramp_supply, ramp_output = ramp["v(vdd)"], ramp["v(out)"]
+    if ramp_supply.max() < corner:
+        raise MeasureError("the ramp never reaches the corner's supply")
+    peak = np.argmax(ramp_supply)
+    ramp_up = release_supply(ramp_supply[:peak + 1], ramp_output[:peak + 1], reference)
+    ramp_down = release_supply(ramp_supply[peak:], ramp_output[peak:], reference)
+
+    print(f"release_vdd_v = {max(rising, falling, ramp_up, ramp_down):.4f}")
+    print(f"release_up_v = {rising:.4f}")
+    print(f"release_down_v = {falling:.4f}")
+    print(f"ramp_up_v = {ramp_up:.4f}")
+    print(f"ramp_down_v = {ramp_down:.4f}")
+    print(f"out_at_corner_v = {reference:.4f}")
+    print(f"ibias_at_corner_v = {columns['v(ibias)'][at_corner[0]]:.4f}")
+
+
 def main(argv):
     runners = {"startup": run_startup, "thd": run_thd, "calibration": run_calibration, "function": run_function,
-               "enable_after_ramp": run_enable_after_ramp}
+               "enable_after_ramp": run_enable_after_ramp, "supply_sweep": run_supply_sweep}
     if len(argv) != 2 or argv[1] not in runners:
         print(f"usage: measure.py {{{'|'.join(runners)}}}", file=sys.stderr)
         return 2
