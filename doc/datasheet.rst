@@ -58,7 +58,8 @@ Ports
      - 0.8 V reference, drives gates, the DAC's reference and the comparator only
    * - IBIAS
      - in
-     - 10 uA bias current, sunk from the pin
+     - 10 uA bias current, sunk from the pin by the host's NMOS mirror; the pin sits at
+       0.43 V or more above VSS
    * - CLK
      - in
      - 1 MHz clock for the calibration
@@ -89,6 +90,22 @@ with the trim code applied. The input common mode can sit anywhere from 0 to 0.4
 shunt to ground. The output swing is 0.4 to 1.2 V, so the linear input range is +-50 mV around the
 trimmed zero.
 
+Supply and bias
+---------------
+
+The amplifier has one operating state at every supply. ``bias`` holds VR1 below the top of pair
+B's range with a clamp referred to VDD, so X cannot drive VR1 up and hold the conveyor in a latched
+state while the supply is low. OUT stays within 50 mV of its value at the corner's own supply down
+to 1.25 V at tt, 1.34 V at ss_cold (1.36 V on the worst of 16 seeds) and 1.20 V at ss_hot and
+ff_hot. A DC sweep up and down and a ramp of 20 us up and 10 us down give these within 10 mV of
+each other (``supply_sweep``, extracted ``ddcc_in``). Below that supply the amplifier leaves its
+range smoothly and comes back at the same supply.
+
+IBIAS takes 10 uA into a PMOS diode and sits at 0.80, 0.43, 0.64 and 1.23 V at tt, ss_cold,
+ss_hot and ff_hot (``op_amp``, 10 uA through a kit NMOS mirror, nominal). The host's sink must
+stay saturated with its drain at 0.43 V, which a kit NMOS mirror of 4/4 units does with 9.8 uA at
+ss_cold.
+
 Calibration sequence
 --------------------
 
@@ -114,22 +131,22 @@ after calibration. The ``offset_hold`` bench finds the nearest code at the corne
 with the trim inputs on fixed levels and reads the input-referred offset with that code at the far
 end of -40 to 125 C (both ends at tt). The nominal part drifts by less than 0.6 uV/C at every corner
 (scratch copy of the bench, code 32, extracted ``ddcc_in``), so the drift is set by mismatch.
-Over seeds 1 to 16 (``offset_hold``, extracted ``ddcc_in``) the typical drift is 2.6 uV/C at tt
-(the median of the seeds' magnitudes, with a sigma of 4.6 uV/C), and the worst is 14.7 uV/C at
-ff_hot. The offset at the far end is at most 0.86 mV at tt, 1.84 mV at ss_cold, 1.81 mV at ss_hot
-and 2.24 mV at ff_hot, where 5 of the 16 seeds exceed the specification's 1.5 mV, and the
-``offset_hold`` row stands in ``signoff/pending``.
+Over seeds 1 to 16 (``offset_hold``, extracted ``ddcc_in``) the typical drift is 3.0 uV/C at tt
+(the median of the seeds' magnitudes, with a sigma of 4.9 uV/C), and the worst is 18.2 uV/C at
+ff_hot. The offset at the far end is at most 1.25 mV at tt, 1.60 mV at ss_cold, 1.35 mV at ss_hot
+and 2.81 mV at ff_hot, where 4 of the 16 seeds exceed the specification's 1.5 mV (one at
+ss_cold), and the ``offset_hold`` row stands in ``signoff/pending``.
 
 A part that must hold 1.5 mV over the whole range should be calibrated again (EN low, then high)
-once its temperature has moved by more than 75 C since the last enable. Half an LSB of residual
-and the worst drift above, 14.7 uV/C, reach 1.5 mV after about 78 C.
+once its temperature has moved by more than 60 C since the last enable. Half an LSB of residual
+and the worst drift above, 18.2 uV/C, reach 1.5 mV after about 63 C.
 
 Gain over mismatch
 ------------------
 
 The gain rests on matched resistors, the pairs and the class-AB copy, so it spreads over mismatch.
-Over seeds 1 to 16 of the ``cmrr`` run (10 kHz, extracted ``ddcc_in``) its sigma is 0.060 to
-0.082 dB, and the mean plus or minus three sigma spans these ranges:
+Over seeds 1 to 16 of the ``cmrr`` run (10 kHz, extracted ``ddcc_in``) its sigma is 0.087 to
+0.125 dB, and the mean plus or minus three sigma spans these ranges:
 
 .. list-table::
    :header-rows: 1
@@ -138,22 +155,26 @@ Over seeds 1 to 16 of the ``cmrr`` run (10 kHz, extracted ``ddcc_in``) its sigma
      - vcm = 0
      - vcm = 0.4 V
    * - tt
-     - 17.82 to 18.24 dB
-     - 17.84 to 18.25 dB
+     - 17.73 to 18.34 dB
+     - 17.74 to 18.36 dB
    * - ss_cold
-     - 17.83 to 18.32 dB
-     - 17.81 to 18.31 dB
+     - 17.69 to 18.44 dB
+     - 17.68 to 18.42 dB
    * - ss_hot
-     - 17.84 to 18.20 dB
-     - 17.86 to 18.21 dB
+     - 17.77 to 18.29 dB
+     - 17.78 to 18.30 dB
    * - ff_hot
-     - 17.71 to 18.11 dB
-     - 17.79 to 18.21 dB
+     - 17.64 to 18.21 dB
+     - 17.72 to 18.31 dB
 
-At ss_cold the upper end lies 0.02 dB beyond the specification's 18.3 dB, and the
-``gain_3sigma`` row stands in ``signoff/pending``. THD for the 100 kHz tone at 0.8 Vpp is -68.9 dBc
-at tt, -64.1 dBc at ss_cold, -68.2 dBc at ss_hot and -62.6 dBc at ff_hot (``thd``, vcm = 0 and
-0.4 V alike within 0.1 dB, nominal, extracted ``ddcc_in``).
+Every seed's gain lies between 17.70 and 18.22 dB, but the three-sigma range leaves the
+specification's 17.7 to 18.3 dB at tt, ss_cold and ff_hot, and the ``gain_3sigma`` row stands in
+``signoff/pending``. On another draw of 16 seeds the same estimate moves by about 0.1 dB (design
+notes, The gain spread moved with the mismatch draw, not with the bias).
+
+THD for the 100 kHz tone at 0.8 Vpp is -69.0 dBc at tt, -63.8 dBc at ss_cold, -68.2 dBc at ss_hot
+and -62.7 dBc at ff_hot (``thd``, vcm = 0 and 0.4 V alike within 0.1 dB, nominal, extracted
+``ddcc_in``).
 
 Real-number model
 -----------------
@@ -199,71 +220,71 @@ from the model, from the schematic, or from a netlist that holds the extracted `
    * - bandwidth
      - ac
      - >= 10 MHz
-     - 20.49 to 20.67
-     - 12.56
+     - 21.61 to 21.81
+     - 17.03
      - ss_cold vcm=0.4
      - extracted ddcc_in
    * - thd
      - thd
      - <= -55 dBc
-     - -66.03 to -66.02
-     - -56.91
-     - ss_cold vcm=0.0
+     - -69 to -68.99
+     - -62.71
+     - ff_hot vcm=0.4
      - extracted ddcc_in
    * - thd_stretch (stretch)
      - thd
      - <= -65 dBc
-     - -66.03 to -66.02
-     - -56.91
-     - ss_cold vcm=0.0
+     - -69 to -68.99
+     - -62.71
+     - ff_hot vcm=0.4
      - extracted ddcc_in
    * - cmrr
      - cmrr
      - >= 60 dB
-     - 83.03 to 104.9
-     - 63.95
-     - ff_hot vcm=0.0 sample 14
+     - 75.02 to 102.6
+     - 62.38
+     - ff_hot vcm=0.0 sample 6
      - extracted ddcc_in
    * - pretrim_offset (stretch)
      - offset_dc
      - <= 20 mV
-     - 0.8344 to 8.434
-     - 9.968
-     - ff_hot sample 3
+     - 1.887 to 7.417
+     - 7.964
+     - ff_hot sample 6
      - extracted ddcc_in
    * - offset
      - calibration
      - <= 1.5 mV
-     - 0.0714 to 0.3697
-     - 0.5149
-     - ff_hot sample 6
+     - 0.0643 to 0.3241
+     - 0.4906
+     - ff_hot sample 5
      - extracted ddcc_in
    * - cal_time
      - calibration
      - <= 16 us
-     - 11.5
+     - 11.5 to 11.51
      - 11.51
      - ff_hot sample 6
      - extracted ddcc_in
    * - trim_range
      - dac
      - >= 20 mV
-     - 21.77
-     - 21.76
-     - ss_hot
+     - 21.78
+     - 21.75
+     - ff_hot
      - extracted ddcc_in
    * - supply_current
      - idd
      - <= 1.2 mA
-     - 0.8579
-     - 0.8579
+     - 0.8766
+     - 0.8766
      - tt
      - extracted ddcc_in
    * - noise (stretch)
      - noise
      - <= 25 nV/rtHz
-     - 127.2
-     - 144.4
+     - 127.4
+     - 144.6
      - ss_hot
      - extracted ddcc_in
    * - function_tt
@@ -283,22 +304,22 @@ from the model, from the schematic, or from a netlist that holds the extracted `
    * - ddcc_stability
      - loop_ddcc
      - >= 45 deg
-     - 68.78 to 70.41
-     - 68.78
+     - 69.47 to 70.89
+     - 69.47
      - tt temp=-40
      - extracted ddcc_in
    * - buffer_stability
      - loop_buf
      - >= 45 deg
-     - 60.09 to 69.31
-     - 50.6
+     - 56.94 to 66.22
+     - 47.7
      - ff_hot temp=125
      - schematic
    * - startup
      - startup
      - <= 5 us
-     - 0.1582
-     - 0.3091
+     - 0.9195
+     - 1.394
      - ss_cold
      - extracted ddcc_in
    * - model_agreement
@@ -367,37 +388,93 @@ from the model, from the schematic, or from a netlist that holds the extracted `
    * - shifter_headroom
      - op_ddcc
      - >= 150 mV
-     - 516.7 to 516.8
-     - 225.5
+     - 515.5 to 515.6
+     - 224.9
      - ss_cold vcm=0.0
      - extracted ddcc_in
    * - fold_headroom
      - op_ddcc
      - >= 100 mV
-     - 133.9
-     - 130.3
+     - 135.8
+     - 135.1
      - ff_hot vcm=0.4
      - extracted ddcc_in
    * - stack_saturation
      - op_ddcc
      - >= 20 mV
-     - 45.74 to 54.62
+     - 45.63 to 56.51
      - 22.92
      - ff_hot vcm=0.0
      - extracted ddcc_in
    * - x_saturation
      - op_ddcc
      - >= 20 mV
-     - 102.4
-     - 29.43
+     - 104.1
+     - 30.13
      - ss_hot vcm=0.4
      - extracted ddcc_in
    * - gain_mismatch
      - cmrr
      - >= 17.7 and <= 18.3 dB
-     - 17.87 to 18.19
-     - 18.3
-     - ss_cold vcm=0.0 sample 4
+     - 17.8 to 18.18
+     - 17.71
+     - ff_hot vcm=0.0 sample 16
+     - extracted ddcc_in
+   * - gain_3sigma
+     - cmrr
+     - >= 17.7 and <= 18.3 dB
+     - 17.73 to 18.36
+     - 18.44
+     - ss_cold vcm=0.0, 3sigma of 16 samples
+     - extracted ddcc_in
+   * - thd_margin
+     - thd
+     - <= -60 dBc
+     - -69 to -68.99
+     - -62.71
+     - ff_hot vcm=0.4
+     - extracted ddcc_in
+   * - offset_hold
+     - offset_hold
+     - <= 1.5 mV
+     - 0.2197 to 1.245
+     - 2.808
+     - ff_hot sample 15
+     - extracted ddcc_in
+   * - release_vdd
+     - supply_sweep
+     - <= 1.45 V
+     - 1.254
+     - 1.344
+     - ss_cold
+     - extracted ddcc_in
+   * - release_vdd_seeds
+     - supply_sweep
+     - <= 1.45 V
+     - n/a
+     - 1.362
+     - ss_cold sample 3
+     - extracted ddcc_in
+   * - ibias_pin
+     - op_amp
+     - >= 350 mV
+     - 804.4
+     - 426.4
+     - ss_cold
+     - extracted ddcc_in
+   * - classab_idle
+     - op_amp
+     - >= 3.0 uA
+     - 8.817
+     - 3.761
+     - ss_cold
+     - extracted ddcc_in
+   * - dac_cascode_saturation
+     - op_amp
+     - >= 20 mV
+     - 60.41
+     - 36.96
+     - ff_hot
      - extracted ddcc_in
    * - buffer_tail
      - op_buf
@@ -409,72 +486,72 @@ from the model, from the schematic, or from a netlist that holds the extracted `
    * - z_copy
      - zcopy
      - <= 0.3 %
-     - 0.1061
-     - 0.2702
+     - 0.1243
+     - 0.2421
      - ss_hot
      - extracted ddcc_in
    * - z_copy_stress (stretch)
      - zcopy
      - <= 0.3 %
-     - 0.4307
-     - 2.28
+     - 0.5108
+     - 2.59
      - ss_hot
      - extracted ddcc_in
    * - well_junction (stretch)
      - well_tap
      - >= -400 mV
-     - -781.3 to -492.5
-     - -795.7
+     - -781.9 to -480.5
+     - -796.3
      - ff_hot ramp=2e-08
      - extracted ddcc_in
    * - pair_match
      - ddcc_gm
      - <= 0.3 %
-     - 0.1405 to 0.3342
-     - 1.38
+     - 0.1293 to 0.3243
+     - 1.371
      - ff_hot vcm=0.0
      - extracted ddcc_in
    * - cal_residual
      - calibration
      - <= 1.0 LSB
-     - 0.1012 to 0.5244
-     - 0.7304
-     - ff_hot sample 6
+     - 0.0912 to 0.4597
+     - 0.6958
+     - ff_hot sample 5
      - extracted ddcc_in
    * - step_ring
      - step
      - <= 1 mV
      - 0
-     - 0
-     - tt
+     - 0.0001
+     - ss_hot
      - extracted ddcc_in
    * - step_overshoot
      - step
      - <= 10 %
-     - 1.933
-     - 2.458
-     - ff_hot
+     - 2.405
+     - 3.882
+     - ss_hot
      - extracted ddcc_in
    * - step_settle
      - step
      - <= 200 ns
-     - 106.9
-     - 166.2
-     - ss_cold
+     - 106.5
+     - 160.6
+     - ss_hot
      - extracted ddcc_in
    * - enable_after_ramp
      - enable_after_ramp
      - <= 1.5 mV
      - n/a
-     - 0.2584
-     - ss_cold sample 1
+     - 0.3212
+     - ss_cold sample 5
      - extracted ddcc_in
    * - vr1_step
      - vr1
      - <= 10 mV
-     - 0.9078
-     - 1.237
-     - ss_hot
+     - 1.054
+     - 1.615
+     - ss_cold
      - schematic
    * - comparator_decisions
      - comp
@@ -483,12 +560,19 @@ from the model, from the schematic, or from a netlist that holds the extracted `
      - 0
      - tt
      - schematic
+   * - dac_ref_peaking
+     - dac_ref
+     - <= 2.3 dB
+     - 0 to 0.008081
+     - 0.1705
+     - ss_cold temp=-40
+     - schematic
    * - dac_dnl
      - dac_blk
      - <= 0.5 LSB
-     - 0.04979
-     - 0.106
-     - ss_cold
+     - 0.06951
+     - 0.1553
+     - ff_hot
      - schematic
    * - sar_search
      - reset_tb
@@ -520,23 +604,23 @@ Calibration yield
    * - tt
      - 1000
      - 1000 (100.0 %)
-     - 0.798 mV
-     - 14 to 48
+     - 0.759 mV
+     - 7 to 55
    * - ss_cold
      - 1000
      - 1000 (100.0 %)
-     - 0.782 mV
-     - 13 to 51
+     - 1.454 mV
+     - 8 to 60
    * - ss_hot
      - 1000
      - 1000 (100.0 %)
-     - 0.873 mV
-     - 18 to 45
+     - 0.988 mV
+     - 12 to 49
    * - ff_hot
      - 1000
      - 1000 (100.0 %)
-     - 0.771 mV
-     - 20 to 47
+     - 0.767 mV
+     - 14 to 48
 
 .. yield table end
 

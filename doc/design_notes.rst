@@ -766,3 +766,98 @@ The means also sit apart: ss_cold's nominal gain is 18.034 dB and ff_hot's 17.90
 follow ratio at vcm = 0 loses 0.12 dB with the pair units at the edge of saturation (the
 ``pair_match`` row) and the buffer's finite loop gain 0.04 dB. ``gain_3sigma`` stays in
 ``signoff/pending`` at ss_cold.
+
+A second DC state at low supply
+-------------------------------
+
+The amplifier had a second, latched operating point below about 1.5 V. Once VR1 sat high, Y3
+followed it out of pair B's range, the X loop lost its sense and the class-AB stage drove X up,
+pushing current through R1 into VR1. VR1's shunt XM2 could not sink it, because XM3 lifts its gate
+at most to VDD less one VGS. A DC sweep of the supply with the ``ac`` deck's settings and IBIAS
+from an NMOS mirror (scratch copy of ``supply_sweep`` with 20 mV steps run outside ngspice's
+HSPICE mode, ss_cold, nominal, extracted ``ddcc_in``) left OUT near 40 mV up to 1.44 V on the way
+up and back at VREF only by 1.52 V. The same state is why many operating points of the whole
+amplifier fell back to ngspice's transient operating point.
+
+A fixed clamp on VR1 cannot serve, because pair B's room tracks VDD. ``bias`` now carries a
+replica of pair B's Y3 shifter: a follower like XF3, with its well on VDD and four 7 kOhm units in
+its source, fed 10 uA from VDD and compared against 5 uA. While VR1 sits in pair B's range the
+replica takes its whole 10 uA and holds the comparator node ``kc`` at VSS. Once VR1 climbs to
+within about 1.06 V of VDD at ss_cold (1.3 V at tt) the replica's source starves, ``kc`` rises,
+and XMQ, whose gate can reach VDD, pulls VR1 down with over a milliampere. The trip point sits 150
+mV above VR1 at 1.62 V and ss_cold, and far above it at the other corners (a DC sweep of VR1 on
+``bias`` alone, scratch deck). In use the comparator sits idle and XMQ is off.
+
+With the clamp the ``supply_sweep`` bench gives the same OUT on the rising and falling branches at
+every corner, and OUT stays within 50 mV of its value at the corner's VDD down to 1.34 V at
+ss_cold. A 20 us ramp of the supply up to 1.98 V and back to 1.2 V (a transient copy of the bench,
+ss_cold, nominal, extracted ``ddcc_in``) releases at 1.350 V and leaves at 1.340 V.
+
+A DC sweep of the supply needed gmin stepping at nearly every point
+--------------------------------------------------------------------
+
+``signoff`` runs ngspice with ``ngbehavior=hsa``, which the kit's models need. In that mode a
+``dc`` sweep of the whole amplifier fell to gmin stepping at 61 of its 70 points and took 5 to 6
+minutes a corner, against 17 s and one gmin stepping for the same deck outside that mode, with
+the same result (ss_cold, nominal). An ngspice source of the same series solves every point of a
+sweep as a fresh operating point in HSPICE mode, from the devices' initial junction voltages,
+which fits what we saw. The ``supply_sweep`` grid is therefore 60 mV from 1.2 to 1.62 V, where a
+second state would show, and coarse elsewhere (22 points, about 80 s), and its figure is the supply
+where OUT leaves the band, interpolated between two points. Because the points may be solved
+afresh, the falling branch is not proof that the state is followed. The transient ramp in the note
+above is the cross-check that follows it.
+
+The bias pin sat below VSS at ss_cold
+-------------------------------------
+
+The host sinks the 10 uA bias with an NMOS mirror, which needs its drain well above VSS. The input
+of ``bias`` was a regular-Vt diode with a 30 kOhm string below it for the cascodes, so IBIAS sat
+at -19 mV at ss_cold and 0.29 V at tt, and the benches' ideal current source hid it by pulling the
+pin below VSS. The input diode, its cascodes and every mirror unit on ``pb`` are now
+pfet_01v8_lvt, which leaves IBIAS at 0.43 V at ss_cold and 0.80 V at tt with 10 uA through a kit
+NMOS mirror (``op_amp``, nominal). The benches that judge the operating point, the supply sweep and
+start-up now feed IBIAS through that mirror (``benches/host_sink.inc``).
+
+The trim DAC's cascode bias collapsed at ss_cold
+------------------------------------------------
+
+The DAC's cascode gate ``vcp`` came from a long regular-Vt diode, which takes about 1.48 V at
+ss_cold, so ``vcp`` sat at 0.14 V and its sink XMC was 17 mV into triode (scratch operating point
+of ``trim_dac``, Z at 0.8 V, all bits on). Regular-Vt cascodes at 1.2 V of VSG left no room for a
+sink under them at 1.62 V. The cascodes, their replica XCR, the sink's cascode XCK and the bias
+diode XMCP are now pfet_01v8_lvt, and XMCP runs at the cascodes' current density with 150 kOhm
+above it, so every cascode sits about 0.37 V below VDD less its own VSG at every corner. The sink
+cascode diode XNCD is four times wider to lower ``nc``, which gives XCK its VSD at ss_cold. The
+least VDS less VDSAT over XMC, XMCP, the cascodes and their units was 28 to 45 mV at ss_cold on
+the candidates (0.35 um resistor of 100 to 115 um), and 110 um balances the units at ff_hot
+against XCK at ss_cold. ``op_amp`` now gives 40 mV at ss_cold and 37 mV at ff_hot at worst, with
+``vcp`` at 0.59 V at ss_cold.
+
+An operating point fell back to a transient at the held code
+------------------------------------------------------------
+
+With the second state gone, the last bench that fell back to ngspice's transient operating point
+was ``offset_hold``, in 26 of the 49 runs that had finished, at the trial with code 32. Its trim
+bits came from B-sources that decoded one code voltage with ``floor()``. With the bits on six
+plain sources set by ``alter``, the same operating point converges by gmin stepping in 5.6 s
+against 18.5 s, and OUT moves by 4.6 mV (ss_cold, seed 1, scratch operating point), so the
+fallback had also left the node unsettled. Every ``op`` in ngspice starts from the devices'
+initial junction voltages, so a later operating point of the bench cannot start from the one
+before. The bench now takes about 26 s a run in the sign-off run, against up to 165 s before.
+
+In the first form of the new search, a ``$&`` inside an ``if`` nested in the loop failed with "no
+such variable" for a vector that the same pass of the loop had just set, so the search now keeps
+every ``$&`` at the loop's own level.
+
+The gain spread moved with the mismatch draw, not with the bias
+----------------------------------------------------------------
+
+After the bias and clamp changes ``gain_3sigma`` at tt, vcm = 0, gave 17.727 to 18.342 dB on
+seeds 1 to 16 (sigma 0.102 dB), against 17.82 to 18.24 dB before. Any change to the instances of
+``bias`` moves the draw of every device after it, so the seeds are no longer the same parts. Five
+variants of ``bias`` on seeds 1 to 16 at tt gave sigmas of 0.059 dB (lvt units, no clamp), 0.069
+dB (the old bias), 0.072 dB (clamp, regular-Vt units) and 0.102 dB (both), and on a second draw
+of 16 seeds (``--seed 2``) the last two gave 0.092 and 0.094 dB (``cmrr``, schematic, scratch
+copies). The lvt units and the clamp do not widen the spread. The row's three-sigma estimate moves
+by about 0.1 dB from one draw to the next, as the review found (case 32), and ``gain_3sigma``
+stays in ``signoff/pending``.

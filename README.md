@@ -49,12 +49,14 @@ at VREF, so OUT = VREF + (R2/R1)(INP - INN) - R2 I_trim.
 
 Every row of the specification and of the project, with its limit, typical and worst figure and
 the view it ran on, is in the datasheet's results table, which `make datasheet` fills from one
-`signoff run signoff/kernelbridge.toml`. In the CI run of this version (four corners, extracted
-`ddcc_in` wherever the conveyor is in the bench) the gain over 16 seeds had a sigma of 0.060 to
-0.082 dB, with its mean plus three sigma at 18.32 dB at ss_cold, and THD was -62.6 dBc at worst
-(ff_hot) and -64.1 dBc at ss_cold. With the trim code held, the offset drifts 2.6 uV/C typically
-and 14.7 uV/C on the worst seed (`offset_hold`, ff_hot), so a part should be calibrated again after
-a temperature change of more than 75 C (datasheet, Offset over temperature). The datasheet's table
+`signoff run signoff/kernelbridge.toml`. In the sign-off run of this version (four corners,
+extracted `ddcc_in` wherever the conveyor is in the bench) the amplifier has one operating state
+and keeps OUT within 50 mV of its value down to a supply of 1.34 V at ss_cold (1.36 V on the worst
+of 16 seeds), and IBIAS sits at 0.43 V or more with 10 uA taken by an NMOS mirror. The gain over
+16 seeds had a sigma of 0.087 to 0.125 dB, with its mean plus three sigma at 18.44 dB at ss_cold,
+and THD was -62.7 dBc at worst (ff_hot). With the trim code held, the offset drifts 3.0 uV/C
+typically and 18.2 uV/C on the worst seed (`offset_hold`, ff_hot), so a part should be calibrated
+again after a temperature change of more than 60 C (datasheet, Offset over temperature). The datasheet's table
 holds every other row's worst figure. `signoff run signoff/ddcc_in.toml` passes DRC and LVS of the drawn core
 (24,253 um2) and its `pair_linearity` row.
 
@@ -80,9 +82,9 @@ make datasheet # the datasheet's results and yield tables from the same run
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 18 to 21 minutes before the
-`offset_hold` and `dac_ref` rows were added, most of it in the whole-circuit calibration transients
-and the model bench. The `offset_hold` row adds 64 runs of about 40 s each.
+On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took CI_MINUTES minutes, most of it
+in the kernelbridge sign-off run (about 22 minutes), whose longest benches are `offset_hold`,
+`thd`, `supply_sweep` and `calibration`.
 
 ## Ports
 
@@ -90,7 +92,7 @@ and the model bench. The `offset_hold` row adds 64 runs of about 40 s each.
 |---|---|---|
 | INP, INN | in | shunt sense inputs, 0 to 0.4 V common mode |
 | VREF | in | 0.8 V reference; drives gates, the DAC reference and the comparator only |
-| IBIAS | in | 10 uA bias current, sunk from the pin |
+| IBIAS | in | 10 uA bias current, sunk from the pin by an NMOS mirror; the pin sits at 0.43 V or more |
 | CLK | in | 1 MHz clock for the calibration |
 | EN | in | high starts a calibration, low resets the SAR asynchronously |
 | OUT | out | 0.4 to 1.2 V into 2 pF, centred on VREF |
@@ -191,15 +193,17 @@ corner (about 15 minutes on 5 cores) and writes `model/spreads.csv`. `make yield
 
 | corner | parameter sets | within 1.5 mV | worst residual |
 |---|---|---|---|
-| tt | 1000 | 1000 (100.0 %) | 0.715 mV (seed 768) |
-| ss_cold | 1000 | 1000 (100.0 %) | 0.717 mV (seed 118) |
-| ss_hot | 1000 | 1000 (100.0 %) | 0.613 mV (seed 952) |
-| ff_hot | 1000 | 1000 (100.0 %) | 0.678 mV (seed 641) |
+| tt | 1000 | 1000 (100.0 %) | 0.760 mV (seed 621) |
+| ss_cold | 1000 | 1000 (100.0 %) | 1.454 mV (seed 586) |
+| ss_hot | 1000 | 1000 (100.0 %) | 0.988 mV (seed 403) |
+| ff_hot | 1000 | 1000 (100.0 %) | 0.767 mV (seed 55) |
 
 In `model/spreads.csv` (parameter decks, four corners, seeds 1 to 20, schematic) the pre-trim
-offset at OUT has a sigma of 26 to 31 mV (3.3 to 3.9 mV at the input), well inside the +-22 mV
-span, and the comparator threshold a sigma of 0.83 to 0.98 mV at OUT. The model carries no noise,
-so these yields bound the trim only.
+offset at OUT has a sigma of 32 to 41 mV (4.0 to 5.1 mV at the input), inside the +-22 mV span,
+and the comparator threshold a sigma of 1.05 to 1.26 mV at OUT. These draws are wider than those
+of the previous netlist (26 to 31 mV and 0.83 to 0.98 mV), and the comparator, which did not
+change, widened with them, so part of it is the new draw that the bias's added devices give every
+later device. The model carries no noise, so these yields bound the trim only.
 
 ## SAR layout flow
 
