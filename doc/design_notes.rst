@@ -139,11 +139,11 @@ Input stage at the bottom of the range
 
 The first core failed at ff_hot with vcm = 0: gain 16.63 dB, CMRR 37.4 dB and a follow error of
 14.9 % (``ac``, ``cmrr`` and ``ddcc_gm``, ff_hot, schematic). A pair unit's drain can sit at most
-one |Vt| above its gate. The lvt |Vt| is 0.19 V at ff_hot, so with the gate at -25 mV the drain
+one \|Vt\| above its gate. The lvt \|Vt\| is 0.19 V at ff_hot, so with the gate at -25 mV the drain
 must stay under about 0.16 V, while the fold sinks need 0.10 V. A gate-tied PMOS cascode sits in
 that 60 mV window with no VSD left. Stacking differently does not change the sum. Between an input
 at -25 mV and the fold node, the unit, its cascode and the sink share VSG(unit) + Y - V(fold),
-and only the unit's |Vt| can grow it.
+and only the unit's \|Vt\| can grow it.
 
 We tried these on candidate netlists (``ddcc_gm``, nominal, schematic, the block fixture with VR1
 held at 0.42 V; follow error at ff_hot with vcm 0 and 0.4 V):
@@ -181,7 +181,7 @@ held at 0.42 V; follow error at ff_hot with vcm 0 and 0.4 V):
      - 1.12 %
 
 Wells at VDD fixed ff_hot but cost the other corners, because the lift then grows with VDD less
-the source, and pair B (at VR1) and pair A (at the input) see different lifts, so their |Vt| part.
+the source, and pair B (at VR1) and pair A (at the input) see different lifts, so their \|Vt\| part.
 The last candidates lift every well by a fixed amount over its shifter node instead. At ss_cold
 the lift source for pair B's wells ran out of room under VDD while pair A's did not, and the
 follow error at ss_cold with vcm = 0 rose to 1.47 %.
@@ -691,7 +691,7 @@ The output units of ``ddcc_out`` idled at 8.8 uA at tt and 2.3 uA at ss_cold, wh
 -56.9 dBc there (``thd``, ss_cold, nominal, extracted ``ddcc_in``). An operating point of the
 ``op_ddcc`` deck at ss_cold (vcm = 0) showed why. The P-side replica XOPR and XAPR took 1.607 V
 of the 1.62 V supply, so vbp sat at 13 mV and the unit sinks XSP carried 1.42 uA each instead of
-about 4.9 uA. XAP and XAPR had their wells on VDD, and the body effect put their |Vt| at 0.80 V
+about 4.9 uA. XAP and XAPR had their wells on VDD, and the body effect put their \|Vt\| at 0.80 V
 against 0.69 V for the output pfets. The floating pfets then carried only 2.8 uA each, the floating
 nfets took the rest of the 47.5 uA fold current (21 uA each against 9 uA in their replica), and
 the N-side output units were left 64 mV below their replica's VGS.
