@@ -39,8 +39,8 @@ let result = v(vdd)
 set supply = "$&result"
 
 * Six trials MSB first as the SAR does (a bit stays set while OUT is above VREF), then the code
-* found (100), the next one up (101) and the nearer of the two (102). ngspice substitutes $&
-* inside a nested block when the block opens, so every $& here sits at the loop's own level.
+* found (100), the next one up (101) and the nearer of the two (102), solved at -40 C. A $& inside
+* a nested block found no vector that the same pass had just set, so every $& sits at loop level.
 set code = 0
 set best = 0
 set at_home = 0
@@ -68,6 +68,10 @@ foreach weight 32 16 8 4 2 1 100 101 102
   let level = $supply*(rest - 2*floor(rest/2))
   alter vd5 dc = $&level
 
+  * the held code's first solve is already the cold end
+  if $weight eq 102
+    option temp = -40
+  end
   op
   let result = (v(out) - v(vref))*1000/7.943
   set result_s = "$&result"
@@ -89,10 +93,7 @@ foreach weight 32 16 8 4 2 1 100 101 102
 end
 
 * the nearest code, held at both ends of the range
-option temp = -40
-op
-let result = (v(out) - v(vref))*1000/7.943
-set cold = "$&result"
+set cold = $result_s
 option temp = 125
 op
 let result = (v(out) - v(vref))*1000/7.943

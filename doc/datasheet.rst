@@ -102,7 +102,7 @@ each other (``supply_sweep``, extracted ``ddcc_in``). Below that supply the ampl
 range smoothly and comes back at the same supply.
 
 IBIAS takes 10 uA into a PMOS diode and sits at 0.80, 0.43, 0.64 and 1.23 V at tt, ss_cold,
-ss_hot and ff_hot (``op_amp``, 10 uA through a kit NMOS mirror, nominal). The host's sink must
+ss_hot and ff_hot (``op_amp``, 10 uA through a kit NMOS mirror, nominal, schematic ``bias``). The host's sink must
 stay saturated with its drain at 0.43 V, which a kit NMOS mirror of 4/4 units does with 9.8 uA at
 ss_cold.
 

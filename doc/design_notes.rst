@@ -783,10 +783,10 @@ A fixed clamp on VR1 cannot serve, because pair B's room tracks VDD. ``bias`` no
 replica of pair B's Y3 shifter: a follower like XF3, with its well on VDD and four 7 kOhm units in
 its source, fed 10 uA from VDD and compared against 5 uA. While VR1 sits in pair B's range the
 replica takes its whole 10 uA and holds the comparator node ``kc`` at VSS. Once VR1 climbs to
-within about 1.06 V of VDD at ss_cold (1.3 V at tt) the replica's source starves, ``kc`` rises,
+within about 1.06 V of VDD at ss_cold (0.88 V at tt) the replica's source starves, ``kc`` rises,
 and XMQ, whose gate can reach VDD, pulls VR1 down with over a milliampere. The trip point sits 150
 mV above VR1 at 1.62 V and ss_cold, and far above it at the other corners (a DC sweep of VR1 on
-``bias`` alone, scratch deck). In use the comparator sits idle and XMQ is off.
+``bias`` alone at 1.45, 1.5 and 1.62 V, scratch deck, nominal, schematic). In use the comparator sits idle and XMQ is off.
 
 With the clamp the ``supply_sweep`` bench gives the same OUT on the rising and falling branches at
 every corner, and OUT stays within 50 mV of its value at the corner's VDD down to 1.34 V at
@@ -825,8 +825,9 @@ The DAC's cascode gate ``vcp`` came from a long regular-Vt diode, which takes ab
 ss_cold, so ``vcp`` sat at 0.14 V and its sink XMC was 17 mV into triode (scratch operating point
 of ``trim_dac``, Z at 0.8 V, all bits on). Regular-Vt cascodes at 1.2 V of VSG left no room for a
 sink under them at 1.62 V. The cascodes, their replica XCR, the sink's cascode XCK and the bias
-diode XMCP are now pfet_01v8_lvt, and XMCP runs at the cascodes' current density with 150 kOhm
-above it, so every cascode sits about 0.37 V below VDD less its own VSG at every corner. The sink
+diode XMCP are now pfet_01v8_lvt, and XMCP runs at the cascodes' current density below about
+110 kOhm of res_high_po, so every cascode's source sits 0.27 to 0.32 V below VDD over the corners
+(scratch operating point of ``trim_dac``, Z at 0.8 V, all bits on, nominal, schematic). The sink
 cascode diode XNCD is four times wider to lower ``nc``, which gives XCK its VSD at ss_cold. The
 least VDS less VDSAT over XMC, XMCP, the cascodes and their units was 28 to 45 mV at ss_cold on
 the candidates (0.35 um resistor of 100 to 115 um), and 110 um balances the units at ff_hot

@@ -2,7 +2,7 @@
 .subckt bias IBIAS VR1 ib_ddcc ib_out ib_buf ib_dac VDD VSS
 
 * input: self-biased cascode, the resistor sets the sources' VSD near 0.3 V
-XPI1 ai pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half unit, 5 uA, L=2 for ro
+XPI1 ai pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half unit, 5 uA, L=2 for ro, lvt so IBIAS stays 0.43 V above VSS at ss_cold
 XPI2 ai pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XPI1
 XCI1 pb IBIAS ai VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode half unit
 XCI2 pb IBIAS ai VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XCI1
@@ -101,7 +101,7 @@ XRQ2 aq2 aq3 VSS sky130_fd_pr__res_high_po_1p41 l=30   $ matches XRQ1
 XRQ3 aq3 aq4 VSS sky130_fd_pr__res_high_po_1p41 l=30   $ matches XRQ1
 XRQ4 aq4 aq5 VSS sky130_fd_pr__res_high_po_1p41 l=30   $ matches XRQ1, three units stand for the top device's VSD and margin
 XFQ kd VR1 aq5 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ replica of XF3, well on VDD as high as XF3's lifted well at ss_cold
-XNQ1 kd kd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ follower current in
+XNQ1 kd kd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ follower current in, L=2 for the match with XNQ2
 XNQ2 kc kd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XNQ1
 XPQ3 kc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 5 uA against the replica's 10, so kc rises only once the replica starves
 XMQ VR1 kc VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ clamp, over 1 mA with its gate at 1.45 V at ss_cold, off below its threshold

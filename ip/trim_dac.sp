@@ -8,7 +8,7 @@ XMB3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMB4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XMB1
 XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ OTA tail, 2.5 uA, matches XMB1
 XMC vcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode bias sink, 2.5 uA, matches XMB1
-XRCP VDD acp VSS sky130_fd_pr__res_high_po_0p35 l=110   $ 150 kOhm, 0.37 V at 2.5 uA for the unit and switch below each cascode
+XRCP VDD acp VSS sky130_fd_pr__res_high_po_0p35 l=110   $ about 110 kOhm, 0.27 to 0.32 V at 2.5 uA over the corners, the room of the unit and switch below each cascode
 XMCP vcp vcp acp VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ density of XC0, well on VDD as the cascodes'
 
 * OTA forcing VREF on the replica string
@@ -79,7 +79,7 @@ XRS36 rs35 VSS VSS sky130_fd_pr__res_high_po_1p41 l=16.17   $ matches XRS0
 * bit 0, 1 units
 XP0_0 s0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XPR0
 XS0 q0 Db0 s0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on for D high, VSG near 1.4 V
-XC0 Z vcp q0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cascode, 0.35 uA per 0.42 um
+XC0 Z vcp q0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cascode, 0.35 uA per 0.42 um, lvt so XMC keeps its VDS under vcp at ss_cold
 XSD0 VSS D0 s0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, matches XS0
 XIN0 Db0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum inverter
 XIP0 Db0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum inverter
