@@ -862,3 +862,12 @@ of 16 seeds (``--seed 2``) the last two gave 0.092 and 0.094 dB (``cmrr``, schem
 copies). The lvt units and the clamp do not widen the spread. The row's three-sigma estimate moves
 by about 0.1 dB from one draw to the next, as the review found (case 32), and ``gain_3sigma``
 stays in ``signoff/pending``.
+
+Two fault patches applied only with fuzz
+----------------------------------------
+
+``dac_bit1_one_unit`` and ``bias_input_regular_vt`` were written against the trim DAC and bias
+before their cascodes and comments changed, and ``git apply --check`` refused both. The sign-off
+tool applies patches with ``patch``, whose default fuzz let them through, so the faults were still
+caught (``dac_dnl`` 1.04 LSB, ``ibias_pin`` 107 mV at ss_cold) but against context that no longer
+existed. Both patches are now made again from the current files and apply exactly.
