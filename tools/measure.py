@@ -178,7 +178,7 @@ def release_supply(supply, output, reference, band=0.05):
 
 def run_supply_sweep(folder):
     names = ["v(out)", "v(vdd)", "v(ibias)", "v(corner)"]
-    sweep, columns = read_wrdata(os.path.join(folder, "supply_sweep.dat"), names, scale="v-sweep")
+    _, columns = read_wrdata(os.path.join(folder, "supply_sweep.dat"), names, scale="v-sweep")
     supply, output = columns["v(vdd)"], columns["v(out)"]
     corner = columns["v(corner)"][0]
     top = np.argmax(supply)
@@ -193,7 +193,7 @@ def run_supply_sweep(folder):
     falling = release_supply(supply[top:], output[top:], reference)
 
     # the ramp, from its top down on each side
-    time, ramp = read_wrdata(os.path.join(folder, "supply_ramp.dat"), ["v(out)", "v(vdd)"])
+    _, ramp = read_wrdata(os.path.join(folder, "supply_ramp.dat"), ["v(out)", "v(vdd)"])
     ramp_supply, ramp_output = ramp["v(vdd)"], ramp["v(out)"]
     if ramp_supply.max() < corner:
         raise MeasureError("the ramp never reaches the corner's supply")
