@@ -82,8 +82,8 @@ make datasheet # the datasheet's results and yield tables from the same run
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 19.4 minutes, most of it in
-the kernelbridge sign-off run (1,092 s for its rows and 29 s for its faults), whose longest benches
+On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 18.7 minutes, most of it in
+the kernelbridge sign-off run (1,056 s for its rows and 30 s for its faults), whose longest benches
 are `offset_hold`, `thd`, `supply_sweep` and `calibration`.
 
 ## Ports
@@ -189,7 +189,7 @@ seeds 1 to 3, extracted `ddcc_in`), and each parameter deck's pre-trim offset eq
 `offset_dc`'s for its seed (design notes, The model's parameters draw the calibration's mismatch).
 
 `make spreads` runs the parameter decks over 20 mismatch samples of the schematic at each
-corner (about 15 minutes on 5 cores) and writes `model/spreads.csv`. `make yield` then gives:
+corner (about 16 minutes with its default of 6 jobs) and writes `model/spreads.csv`. `make yield` then gives:
 
 | corner | parameter sets | within 1.5 mV | worst residual |
 |---|---|---|---|
