@@ -99,19 +99,22 @@ op
 let result = (v(out) - v(vref))*1000/7.943
 set hot = "$&result"
 
-* the far end of the range, both ends at a corner inside it
-let hold = max(abs($cold), abs($hot))
+* the far end of the range, both ends at a corner inside it; far keeps the sign of the end that
+* hold judges, so that its spread over seeds can be read at three sigma
+let far = $cold + (abs($hot) gt abs($cold))*($hot - $cold)
 let drift = ($hot - $cold)/165*1000
 if $home lt -20
-  let hold = abs($hot)
+  let far = $hot
   let drift = ($hot - $at_home)/(125 - $home)*1000
 end
 if $home gt 100
-  let hold = abs($cold)
+  let far = $cold
   let drift = ($cold - $at_home)/(-40 - $home)*1000
 end
+let hold = abs(far)
 
 echo "offset_hold_mv = $&hold"
+echo "offset_far_mv = $&far"
 echo "drift_uv_c = $&drift"
 echo "hold_code = $best"
 echo "offset_home_mv = $at_home"
