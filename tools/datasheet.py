@@ -1,13 +1,22 @@
 #!/usr/bin/env python3
 """Fills the generated tables of doc/datasheet.rst from a sign-off run and model/yield.txt."""
+import csv
+import math
 import os
+import re
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from plots import PlotError, read_yield  # noqa: E402
+from plots import PlotError, read_yield, run_folder  # noqa: E402
 
 DATASHEET = "doc/datasheet.rst"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+SEEDS = range(1, 17)
+
+# offset budget once the part has moved: the specification's 1.5 mV less half an LSB of residual
+OFFSET_LIMIT_MV = 1.5
+RESIDUAL_MV = 0.35
 
 
 def replace_between(text, name, body):
@@ -32,6 +41,74 @@ def yield_table(path):
     return "\n".join(lines) + "\n"
 
 
+def mean_sigma(values):
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def printed(path, name):
+    """The number that a deck printed as "name = number" in its log."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"datasheet: {path}: missing")
+    with open(path) as handle:
+        found = re.findall(rf"^{name} = (\S+)$", handle.read(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"datasheet: {path}: {len(found)} lines of {name}, one expected")
+    return float(found[0])
+
+
+def drift_table(run):
+    """offset_hold's drift and far-end offset over its seeds at each corner, and the rule to calibrate again."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - corner", "     - drift, median magnitude", "     - drift, sigma",
+             "     - drift, mean + 3 sigma magnitude", "     - far-end offset, mean - 3 sigma to mean + 3 sigma"]
+    worst = 0.0
+    for corner in CORNERS:
+        try:
+            logs = [os.path.join(run_folder(run, "offset_hold", corner, seed=seed), "run.log") for seed in SEEDS]
+        except PlotError as error:
+            raise SystemExit(f"datasheet: {error}")
+        drift = [printed(path, "drift_uv_c") for path in logs]
+        far = [printed(path, "offset_far_mv") for path in logs]
+        mean, sigma = mean_sigma(drift)
+        three_sigma = abs(mean) + 3 * sigma
+        worst = max(worst, three_sigma)
+        far_mean, far_sigma = mean_sigma(far)
+        median = sorted(abs(value) for value in drift)[len(drift) // 2 - 1: len(drift) // 2 + 1]
+        lines += [f"   * - {corner}", f"     - {sum(median) / 2:.1f} uV/C", f"     - {sigma:.1f} uV/C",
+                  f"     - {three_sigma:.1f} uV/C",
+                  f"     - {far_mean - 3 * far_sigma:.2f} to {far_mean + 3 * far_sigma:.2f} mV"]
+    span = (OFFSET_LIMIT_MV - RESIDUAL_MV) / worst * 1000
+    rule = 5 * math.floor(span / 5)
+    lines += ["", f"Half an LSB of residual ({RESIDUAL_MV} mV) and the largest three-sigma drift above "
+              f"({worst:.1f} uV/C) reach {OFFSET_LIMIT_MV} mV after {span:.0f} C, so a part that must hold "
+              f"{OFFSET_LIMIT_MV} mV is calibrated again (EN low, then high) once its temperature has moved by "
+              f"{rule} C since the last enable."]
+    return "\n".join(lines) + "\n"
+
+
+def gain_table(run):
+    """gain_3sigma's mean - 3 sigma and mean + 3 sigma at each corner and common mode."""
+    ranges = {}
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise SystemExit(f"datasheet: {path}: missing")
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == "gain_3sigma":
+                ranges.setdefault(record["where"].split(",")[0], []).append(float(record["value"]))
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - vcm = 0", "     - vcm = 0.4 V"]
+    for corner in CORNERS:
+        cells = []
+        for vcm in ("0.0", "0.4"):
+            values = ranges.get(f"{corner} vcm={vcm}")
+            if not values or len(values) != 2:
+                raise SystemExit(f"datasheet: {path}: no three-sigma pair for gain_3sigma at {corner} vcm={vcm}")
+            cells.append(f"{min(values):.2f} to {max(values):.2f} dB")
+        lines += [f"   * - {corner}", f"     - {cells[0]}", f"     - {cells[1]}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/kernelbridge"
     table = subprocess.run([sys.executable, "tools/results_table.py", "--rst", run], check=True,
@@ -39,6 +116,8 @@ def main(argv):
     with open(DATASHEET) as handle:
         text = handle.read()
     text = replace_between(text, "results table", table)
+    text = replace_between(text, "drift table", drift_table(run))
+    text = replace_between(text, "gain table", gain_table(run))
     try:
         text = replace_between(text, "yield table", yield_table("model/yield.txt"))
     except PlotError as error:
