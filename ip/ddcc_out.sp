@@ -11,6 +11,8 @@ XPS vcn vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5
 XND vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weak diode, W=2.4 splits X = 0.36 V at ff_hot evenly between sink and cascode
 
 * push-pull to X
+* Eight units a side, because with five the Z copy's gm mismatch near weak inversion carried half
+* of the gain spread over seeds at ss_cold.
 XOPx0 px OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt set by the ddcc_fold replica, 32 um2 for the Z copy match
 XOPx1 px OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt set by the ddcc_fold replica, 32 um2 for the Z copy match
 XOPx2 px OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt set by the ddcc_fold replica, 32 um2 for the Z copy match
@@ -19,8 +21,8 @@ XOPx4 px OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32
 XOPx5 px OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt set by the ddcc_fold replica, 32 um2 for the Z copy match
 XOPx6 px OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt set by the ddcc_fold replica, 32 um2 for the Z copy match
 XOPx7 px OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt set by the ddcc_fold replica, 32 um2 for the Z copy match
-XCPx X vcp px VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, L=1 for gm*ro near 70 at 55 uA
-XCNx X vcn nx VSS sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ cascode, W=300 for the lowest VDSAT at X = 0.36 V and 76 uA (ff_hot)
+XCPx X vcp px VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, L=1 for gm*ro near 75 at 70 uA
+XCNx X vcn nx VSS sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ cascode, W=300 for the lowest VDSAT at X = 0.36 V and 102 uA (ff_hot)
 XONx0 nx OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt, 32 um2 for the Z copy match
 XONx1 nx OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt, 32 um2 for the Z copy match
 XONx2 nx OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of eight, 70 uA idle at tt, 32 um2 for the Z copy match
