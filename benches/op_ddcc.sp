@@ -79,6 +79,8 @@ let shifter_vsd = 1e3
 let fold_node = 1e3
 let x_sink = 1e3
 let x_cascode = 1e3
+let load = 1e3
+let follower_dev = 0
 let followed = 1
 foreach side 1 -1
   let y1dc = vcm_c + $side*vdiff_c/2
@@ -166,7 +168,7 @@ foreach side 1 -1
   if m lt sink
     let sink = m
   end
-  let m = (abs(@m.xfold.xfs1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfold.xfs1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let m = (abs(@m.xfold.xfs1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfold.xfs1.msky130_fd_pr__pfet_01v8[vdsat]))*1000
   if m lt shifter
     let shifter = m
   end
@@ -178,7 +180,7 @@ foreach side 1 -1
   if m lt sink
     let sink = m
   end
-  let m = (abs(@m.xfold.xfs2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfold.xfs2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let m = (abs(@m.xfold.xfs2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfold.xfs2.msky130_fd_pr__pfet_01v8[vdsat]))*1000
   if m lt shifter
     let shifter = m
   end
@@ -190,7 +192,7 @@ foreach side 1 -1
   if m lt sink
     let sink = m
   end
-  let m = (abs(@m.xfold.xfs3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfold.xfs3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let m = (abs(@m.xfold.xfs3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfold.xfs3.msky130_fd_pr__pfet_01v8[vdsat]))*1000
   if m lt shifter
     let shifter = m
   end
@@ -202,10 +204,53 @@ foreach side 1 -1
   if m lt sink
     let sink = m
   end
-  let m = (abs(@m.xfold.xfsx.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfold.xfsx.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let m = (abs(@m.xfold.xfsx.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfold.xfsx.msky130_fd_pr__pfet_01v8[vdsat]))*1000
   if m lt shifter
     let shifter = m
   end
+
+* shifter loads on their degenerated line
+  let m = (abs(@m.xfold.xfi1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfold.xfi1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  if m lt load
+    let load = m
+  end
+  let m = (abs(@m.xfold.xfi2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfold.xfi2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  if m lt load
+    let load = m
+  end
+  let m = (abs(@m.xfold.xfi3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfold.xfi3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  if m lt load
+    let load = m
+  end
+  let m = (abs(@m.xfold.xfix.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfold.xfix.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  if m lt load
+    let load = m
+  end
+
+* The four follower currents against their mean. A loop whose sink or load sits on the wrong
+* line, or has its degeneration shorted, moves its own follower by microamps.
+  let i1 = abs(@m.xuf1.msky130_fd_pr__pfet_01v8_lvt[id])
+  let i2 = abs(@m.xuf2.msky130_fd_pr__pfet_01v8_lvt[id])
+  let i3 = abs(@m.xuf3.msky130_fd_pr__pfet_01v8_lvt[id])
+  let ix = abs(@m.xufx.msky130_fd_pr__pfet_01v8_lvt[id])
+  let imean = (i1 + i2 + i3 + ix)/4
+  let m = abs(i1/imean - 1)*100
+  if m gt follower_dev
+    let follower_dev = m
+  end
+  let m = abs(i2/imean - 1)*100
+  if m gt follower_dev
+    let follower_dev = m
+  end
+  let m = abs(i3/imean - 1)*100
+  if m gt follower_dev
+    let follower_dev = m
+  end
+  let m = abs(ix/imean - 1)*100
+  if m gt follower_dev
+    let follower_dev = m
+  end
+  let follower_ua = imean*1e6
 
 * shifter top sources and fold nodes as voltages
   foreach node s1 s2 s3 sx
@@ -257,6 +302,9 @@ if followed
   echo "fold_vds_min_mv = $&fold_node"
   echo "x_sink_sat_mv = $&x_sink"
   echo "x_cascode_sat_mv = $&x_cascode"
+  echo "load_sat_mv = $&load"
+  echo "follower_dev_pct = $&follower_dev"
+  echo "follower_mean_ua = $&follower_ua"
 else
   echo "op_ddcc: X does not follow a 50 mV step within 10 %"
 end
