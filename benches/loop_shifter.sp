@@ -39,6 +39,13 @@ meas ac dc_gain find tdb at=1e3
 if ugf > 0
   let ugf_mhz = ugf/1e6
   let pm_deg = 180 + ph_ugf
+* the unwrapped phase can start a turn away, so the margin is taken modulo 360 degrees
+  if pm_deg gt 180
+    let pm_deg = pm_deg - 360
+  end
+  if pm_deg lt -180
+    let pm_deg = pm_deg + 360
+  end
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
   echo "loop_gain_db = $&dc_gain"

@@ -303,10 +303,12 @@ if followed
   echo "x_sink_sat_mv = $&x_sink"
   echo "x_cascode_sat_mv = $&x_cascode"
   echo "load_sat_mv = $&load"
-  echo "follower_dev_pct = $&follower_dev"
-  echo "follower_mean_ua = $&follower_ua"
 else
   echo "op_ddcc: X does not follow a 50 mV step within 10 %"
 end
+
+* printed either way, since a loop with a broken setter can also stop X from following
+echo "follower_dev_pct = $&follower_dev"
+echo "follower_mean_ua = $&follower_ua"
 .endc
 .end
