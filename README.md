@@ -51,12 +51,12 @@ Every row of the specification and of the project, with its limit, typical and w
 the view it ran on, is in the datasheet's results table, which `make datasheet` fills from one
 `signoff run signoff/kernelbridge.toml`. In the sign-off run of this version (four corners,
 extracted `ddcc_in` wherever the conveyor is in the bench) the amplifier has one operating state
-and keeps OUT within 50 mV of its value down to a supply of 1.34 V at ss_cold (1.36 V on the worst
+and keeps OUT within 50 mV of its value down to a supply of 1.35 V at ss_cold (1.37 V on the worst
 of 16 seeds), and IBIAS sits at 0.43 V or more with 10 uA taken by an NMOS mirror. The gain over
-16 seeds had a sigma of 0.087 to 0.125 dB, with its mean plus three sigma at 18.44 dB at ss_cold,
-and THD was -62.7 dBc at worst (ff_hot). With the trim code held, the offset drifts 3.0 uV/C
-typically and 18.2 uV/C on the worst seed (`offset_hold`, ff_hot), so a part should be calibrated
-again after a temperature change of more than 60 C (datasheet, Offset over temperature). The datasheet's table
+16 seeds has a sigma of 0.061 to 0.091 dB, with its mean plus three sigma at 18.34 dB at ss_cold,
+and THD is -63.1 dBc at worst (ff_hot). With the trim code held, the offset drifts 2.4 to 3.6 uV/C
+typically (median over seeds) and 13.9 uV/C at three sigma (`offset_hold`, ff_hot), so a part should be calibrated
+again once its temperature has moved by 80 C (datasheet, Offset over temperature). The datasheet's table
 holds every other row's worst figure. `signoff run signoff/ddcc_in.toml` passes DRC and LVS of the drawn core
 (24,253 um2) and its `pair_linearity` row.
 
