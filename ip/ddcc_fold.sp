@@ -62,7 +62,7 @@ XFK12 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XFG1 d1 vcg N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 5 uA
 XFI1 d1 pbd ei1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA load on the loop node, copies XPD1
 XRI1 VDD ei1 VDD sky130_fd_pr__res_high_po_1p41 l=340 $ matches XRD1
-XRZ1 d1 z1 VSS sky130_fd_pr__res_high_po_1p41 l=172 $ 40 kOhm, puts the Miller zero under the loop crossing
+XRZ1 d1 z1 VSS sky130_fd_pr__res_high_po_1p41 l=172 $ 40 kOhm, a zero with XCD1 that took the loop margin from 37-44 to 52-59 deg
 XCD1 z1 S1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, a larger cap slows the loop and gave 17 % step overshoot at 0.3 pF
 XFS1 S1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shunt, 30 uA, regular Vt, so its VSG leaves XFI1 and XRI1 their VSD at ff_hot; at L=1 its slower loop gave 9.4 % step overshoot
 
