@@ -953,7 +953,9 @@ saturation at ff_hot; the loads XFI at 4/2 with 80 kOhm in their sources, copyin
 XPD, XRD, so a load's Vt error becomes a current error set by a resistor of the kind that sets
 R_F; and 40 kOhm (XRZ) in series with each XCD. ``shifter_current_match`` (``op_ddcc``) holds the
 four follower currents within 1 % of their mean (0.02 to 0.13 % as built), and
-``shifter_stability`` holds the Y3 loop's margin at both ends of the range.
+``shifter_stability`` holds the least margin of the four loops, each broken in turn, at both ends
+of the range and both common modes (46.1 degrees at worst, the Y2 loop at ss_cold, -40 C). The Y1
+and Y2 loops sit 4 to 6 degrees below the Y3 loop, which the first form of the bench broke alone.
 
 Three attempts at the rest of the seed part are recorded in ``doc/records/offset_hold``
 (``offset_hold``, seeds 1 to 16 and ``--seed 2``, extracted ``ddcc_in``):
