@@ -96,7 +96,7 @@ Supply and bias
 The amplifier has one operating state at every supply. ``bias`` holds VR1 below the top of pair
 B's range with a clamp referred to VDD, so X cannot drive VR1 up and hold the conveyor in a latched
 state while the supply is low. OUT stays within 50 mV of its value at the corner's own supply down
-to 1.25 V at tt, 1.34 V at ss_cold (1.36 V on the worst of 16 seeds) and 1.20 V at ss_hot and
+to 1.26 V at tt, 1.35 V at ss_cold (1.37 V on the worst of 16 seeds) and 1.20 V at ss_hot and
 ff_hot. A DC sweep up and down and a ramp of 20 us up and 10 us down give these within 10 mV of
 each other (``supply_sweep``, extracted ``ddcc_in``). Below that supply the amplifier leaves its
 range smoothly and comes back at the same supply.
@@ -662,23 +662,23 @@ Calibration yield
    * - tt
      - 1000
      - 1000 (100.0 %)
-     - 0.759 mV
-     - 7 to 55
+     - 0.767 mV
+     - 7 to 54
    * - ss_cold
      - 1000
      - 1000 (100.0 %)
-     - 1.454 mV
-     - 8 to 60
+     - 0.857 mV
+     - 8 to 58
    * - ss_hot
      - 1000
      - 1000 (100.0 %)
-     - 0.988 mV
+     - 0.675 mV
      - 12 to 49
    * - ff_hot
      - 1000
      - 1000 (100.0 %)
-     - 0.767 mV
-     - 14 to 48
+     - 0.709 mV
+     - 12 to 49
 
 .. yield table end
 

@@ -193,17 +193,16 @@ corner (about 16 minutes with its default of 6 jobs) and writes `model/spreads.c
 
 | corner | parameter sets | within 1.5 mV | worst residual |
 |---|---|---|---|
-| tt | 1000 | 1000 (100.0 %) | 0.760 mV (seed 621) |
-| ss_cold | 1000 | 1000 (100.0 %) | 1.454 mV (seed 586) |
-| ss_hot | 1000 | 1000 (100.0 %) | 0.988 mV (seed 403) |
-| ff_hot | 1000 | 1000 (100.0 %) | 0.767 mV (seed 55) |
+| tt | 1000 | 1000 (100.0 %) | 0.767 mV (seed 708) |
+| ss_cold | 1000 | 1000 (100.0 %) | 0.857 mV (seed 137) |
+| ss_hot | 1000 | 1000 (100.0 %) | 0.675 mV (seed 575) |
+| ff_hot | 1000 | 1000 (100.0 %) | 0.709 mV (seed 460) |
 
 In `model/spreads.csv` (parameter decks, four corners, seeds 1 to 20, schematic) the pre-trim
-offset at OUT has a sigma of 32 to 41 mV (4.0 to 5.1 mV at the input), inside the +-22 mV span,
-and the comparator threshold a sigma of 1.05 to 1.26 mV at OUT. These draws are wider than those
-of the previous netlist (26 to 31 mV and 0.83 to 0.98 mV), and the comparator, which did not
-change, widened with them, so part of it is the new draw that the bias's added devices give every
-later device. The model carries no noise, so these yields bound the trim only.
+offset at OUT has a sigma of 34 to 39 mV (4.3 to 5.0 mV at the input), inside the +-22 mV span,
+and the comparator threshold a sigma of 0.75 to 0.95 mV at OUT. The comparator did not change, and
+its spread moves with the draw that added devices earlier in the netlist give every later device
+(1.05 to 1.26 mV on the previous netlist). The model carries no noise, so these yields bound the trim only.
 
 ## SAR layout flow
 
