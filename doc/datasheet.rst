@@ -460,9 +460,9 @@ from the model, from the schematic, or from a netlist that holds the extracted `
    * - shifter_stability
      - loop_shifter
      - >= 45 deg
-     - 56.36 to 57.34
-     - 52.19
-     - ss_cold temp=-40
+     - 49.63 to 52.51
+     - 46.06
+     - ss_cold temp=-40 vcm=0.0
      - extracted ddcc_in
    * - gain_mismatch
      - cmrr
