@@ -228,7 +228,7 @@ foreach side 1 -1
   end
 
 * The four follower currents against their mean. A loop whose sink or load sits on the wrong
-* line, or has its degeneration shorted, moves its own follower by microamps.
+* line, or whose load resistor is off, moves its own follower by tenths of a microamp or more.
   let i1 = abs(@m.xuf1.msky130_fd_pr__pfet_01v8_lvt[id])
   let i2 = abs(@m.xuf2.msky130_fd_pr__pfet_01v8_lvt[id])
   let i3 = abs(@m.xuf3.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -287,6 +287,9 @@ if followed
   end
   if shifter lt sat_min
     let sat_min = shifter
+  end
+  if load lt sat_min
+    let sat_min = load
   end
   let x_sat_min = x_sink
   if x_cascode lt x_sat_min

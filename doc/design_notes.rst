@@ -1056,6 +1056,8 @@ XFI3 then took far more than the Y3 follower's current, X stopped following, and
 ``op_ddcc`` but one printed no figure, so the fault showed that the loop dies, not that
 ``shifter_current_match`` sees a wrong setter. Half the resistor's length did the same (32.0 %,
 X not following). The planted fault is now the load resistor XRI3 drawn 300 um long instead of 340
-um, a slip that leaves the loop working: every headroom row of ``op_ddcc`` passes with it, and only
-``shifter_current_match`` fails, with 4.5 % at tt and 4.3 to 4.8 % at ss_cold and ff_hot against 1 %
-(``op_ddcc``, scratch copy with the patch applied).
+um, a smaller slip. ``shifter_current_match`` fails with it at every corner, with 4.3 to 4.8 %
+against 1 %. At tt and ss_cold every other row of ``op_ddcc`` still passes, so the row sees the
+setter on its own there. At ss_hot and ff_hot X no longer follows the bench's 50 mV step within 10
+% and the headroom rows print no figure (``op_ddcc``, every corner, nominal, scratch copy with the
+patch applied).

@@ -17,8 +17,11 @@ def make_hold_run(run, drift_of_seed, skip=None):
             lines = ["offset_hold_mv = 0.5"]
             if skip != (corner, seed):
                 lines.append(f"drift_uv_c = {drift}")
-            lines.append(f"offset_far_mv = {drift * 0.165}")
             (folder / "run.log").write_text("\n".join(lines) + "\n")
+    rows = ["row,where,value,unit,netlist"]
+    for corner in datasheet.CORNERS:
+        rows += [f'offset_hold_3sigma,"{corner}, 3sigma of 16 samples",{value},mV,schematic' for value in (-1.2, 0.9)]
+    (run / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
 
 
 def test_rule_from_the_three_sigma_drift(tmp_path):
@@ -28,6 +31,7 @@ def test_rule_from_the_three_sigma_drift(tmp_path):
     assert "6.2 uV/C" in text
     assert "after 186 C" in text
     assert "moved by 185 C" in text
+    assert "-1.20 to 0.90 mV" in text
 
 
 def test_missing_figure_is_an_error(tmp_path):
@@ -44,7 +48,7 @@ def test_gain_ranges_need_both_ends(tmp_path):
             rows += [f'gain_3sigma,"{corner} vcm={vcm}, 3sigma of 16 samples",{value},dB,schematic'
                      for value in (17.8, 18.2)]
     (tmp_path / "spec" / "values.csv").write_text("\n".join(rows[:-1]) + "\n")
-    with pytest.raises(SystemExit, match="ff_hot vcm=0.4"):
+    with pytest.raises(SystemExit, match="no three-sigma pair at ff_hot vcm=0.4"):
         datasheet.gain_table(str(tmp_path))
     (tmp_path / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
     assert "17.80 to 18.20 dB" in datasheet.gain_table(str(tmp_path))

@@ -4,6 +4,7 @@ import csv
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 
@@ -41,11 +42,6 @@ def yield_table(path):
     return "\n".join(lines) + "\n"
 
 
-def mean_sigma(values):
-    mean = sum(values) / len(values)
-    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
 def printed(path, name):
     """The number that a deck printed as "name = number" in its log."""
     if not os.path.isfile(path):
@@ -57,8 +53,29 @@ def printed(path, name):
     return float(found[0])
 
 
+def three_sigma_ranges(run, row):
+    """Where to (mean - 3 sigma, mean + 3 sigma) of a statistic = "3sigma" row, as sign-off judged it."""
+    ranges = {}
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise SystemExit(f"datasheet: {path}: missing")
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == row:
+                ranges.setdefault(record["where"].split(",")[0], []).append(float(record["value"]))
+    return {where: (min(values), max(values)) for where, values in ranges.items() if len(values) == 2}
+
+
+def three_sigma_cell(ranges, where, unit, digits):
+    if where not in ranges:
+        raise SystemExit(f"datasheet: no three-sigma pair at {where}")
+    low, high = ranges[where]
+    return f"{low:.{digits}f} to {high:.{digits}f} {unit}"
+
+
 def drift_table(run):
-    """offset_hold's drift and far-end offset over its seeds at each corner, and the rule to calibrate again."""
+    """offset_hold's drift over its seeds at each corner, the twin's far-end range, and the rule to calibrate again."""
+    far = three_sigma_ranges(run, "offset_hold_3sigma")
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - drift, median magnitude", "     - drift, sigma",
              "     - drift, mean + 3 sigma magnitude", "     - far-end offset, mean - 3 sigma to mean + 3 sigma"]
@@ -69,15 +86,12 @@ def drift_table(run):
         except PlotError as error:
             raise SystemExit(f"datasheet: {error}")
         drift = [printed(path, "drift_uv_c") for path in logs]
-        far = [printed(path, "offset_far_mv") for path in logs]
-        mean, sigma = mean_sigma(drift)
-        three_sigma = abs(mean) + 3 * sigma
+        sigma = statistics.stdev(drift)
+        three_sigma = abs(statistics.mean(drift)) + 3 * sigma
         worst = max(worst, three_sigma)
-        far_mean, far_sigma = mean_sigma(far)
-        median = sorted(abs(value) for value in drift)[len(drift) // 2 - 1: len(drift) // 2 + 1]
-        lines += [f"   * - {corner}", f"     - {sum(median) / 2:.1f} uV/C", f"     - {sigma:.1f} uV/C",
-                  f"     - {three_sigma:.1f} uV/C",
-                  f"     - {far_mean - 3 * far_sigma:.2f} to {far_mean + 3 * far_sigma:.2f} mV"]
+        lines += [f"   * - {corner}", f"     - {statistics.median(abs(value) for value in drift):.1f} uV/C",
+                  f"     - {sigma:.1f} uV/C", f"     - {three_sigma:.1f} uV/C",
+                  f"     - {three_sigma_cell(far, corner, 'mV', 2)}"]
     span = (OFFSET_LIMIT_MV - RESIDUAL_MV) / worst * 1000
     rule = 5 * math.floor(span / 5)
     lines += ["", f"Half an LSB of residual ({RESIDUAL_MV} mV) and the largest three-sigma drift above "
@@ -89,23 +103,11 @@ def drift_table(run):
 
 def gain_table(run):
     """gain_3sigma's mean - 3 sigma and mean + 3 sigma at each corner and common mode."""
-    ranges = {}
-    path = os.path.join(run, "spec", "values.csv")
-    if not os.path.isfile(path):
-        raise SystemExit(f"datasheet: {path}: missing")
-    with open(path) as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] == "gain_3sigma":
-                ranges.setdefault(record["where"].split(",")[0], []).append(float(record["value"]))
+    ranges = three_sigma_ranges(run, "gain_3sigma")
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - vcm = 0", "     - vcm = 0.4 V"]
     for corner in CORNERS:
-        cells = []
-        for vcm in ("0.0", "0.4"):
-            values = ranges.get(f"{corner} vcm={vcm}")
-            if not values or len(values) != 2:
-                raise SystemExit(f"datasheet: {path}: no three-sigma pair for gain_3sigma at {corner} vcm={vcm}")
-            cells.append(f"{min(values):.2f} to {max(values):.2f} dB")
-        lines += [f"   * - {corner}", f"     - {cells[0]}", f"     - {cells[1]}"]
+        lines += [f"   * - {corner}"] + [f"     - {three_sigma_cell(ranges, f'{corner} vcm={vcm}', 'dB', 2)}"
+                                         for vcm in ("0.0", "0.4")]
     return "\n".join(lines) + "\n"
 
 
