@@ -1061,3 +1061,22 @@ against 1 %. At tt and ss_cold every other row of ``op_ddcc`` still passes, so t
 setter on its own there. At ss_hot and ff_hot X no longer follows the bench's 50 mV step within 10
 % and the headroom rows print no figure (``op_ddcc``, every corner, nominal, scratch copy with the
 patch applied).
+
+A list index where a loop variable met a bracket
+------------------------------------------------
+
+The first four-loop form of ``loop_shifter`` drove each break with ``alter @vinj$loop[acmag]=1``.
+ngspice reads ``$loop[acmag]`` as an element of a list variable, so no source got its AC drive,
+the voltage ratio divided by zero and the row printed no figure. The bench now writes
+``alter vinj{$loop} acmag = 1``, where the braces end the variable's name.
+
+A faults-only run reran each faulted row on one core
+----------------------------------------------------
+
+``signoff run signoff/kernelbridge.toml --only faults`` first runs a clean copy of every row that a
+fault aims at, on one core, before it applies the patches. With ``thd`` among them this took far
+longer than the 33 s that the faults take inside a whole run, where the spec check has already run
+those rows, and it was stopped. The shifter fault was checked instead by applying its patch to a
+scratch copy of the tree and running ``op_ddcc`` at every corner, and the whole run in CI judged all
+seven faults. A patch renamed while a whole run was going also left that run's faults check with an
+error for the old name, since the run reads each patch when it reaches it.

@@ -55,7 +55,7 @@ and keeps OUT within 50 mV of its value down to a supply of 1.35 V at ss_cold (1
 of 16 seeds), and IBIAS sits at 0.43 V or more with 10 uA taken by an NMOS mirror. The gain over
 16 seeds has a sigma of 0.061 to 0.091 dB, with its mean plus three sigma at 18.34 dB at ss_cold,
 and THD is -63.1 dBc at worst (ff_hot). With the trim code held, the offset drifts 2.4 to 3.6 uV/C
-typically (median over seeds) and 13.9 uV/C at three sigma (`offset_hold`, ff_hot), so a part should be calibrated
+typically (median over seeds 1 to 16 at each corner) and 13.9 uV/C at three sigma (`offset_hold`, ff_hot), so a part should be calibrated
 again once its temperature has moved by 80 C (datasheet, Offset over temperature). The datasheet's table
 holds every other row's worst figure. `signoff run signoff/ddcc_in.toml` passes DRC and LVS of the drawn core
 (24,253 um2) and its `pair_linearity` row.
