@@ -82,8 +82,8 @@ make datasheet # the datasheet's results and yield tables from the same run
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 19.1 minutes, most of it in
-the kernelbridge sign-off run (1,070 s for its rows and 33 s for its faults), whose longest benches
+On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 18.8 minutes, most of it in
+the kernelbridge sign-off run (1,061 s for its rows and 32 s for its faults), whose longest benches
 are `offset_hold`, `thd`, `supply_sweep` and `calibration`.
 
 ## Ports
