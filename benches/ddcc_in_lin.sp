@@ -45,7 +45,7 @@ Vw2 w2 s2 0.3
 Vw3 w3 s3 0.3
 Vwx wx sx 0.3
 
-Xdut y1 y2 y3 x s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx 0 ddcc_in
+Xdut y1 y2 y3 x s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx vdd 0 ddcc_in
 
 .control
 set num_threads=1

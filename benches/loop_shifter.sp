@@ -24,7 +24,7 @@ Iinj3 0 n3f dc 0 ac 0
 Vinjx nxf nx dc 0 ac 0
 Iinjx 0 nxf dc 0 ac 0
 
-Xcore y1 y2 y3 x s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx 0 ddcc_in
+Xcore y1 y2 y3 x s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx vdd 0 ddcc_in
 Xfold s1 s2 s3 sx w1 w2 w3 wx n1f n2f n3f nxf q1 q2 q3 qx x outp outn ib_in vdd 0 ddcc_fold
 Xout outp outn x z ib_out vdd 0 ddcc_out
 

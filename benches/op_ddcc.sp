@@ -16,7 +16,7 @@ R2y y2s y2 100
 Vz z 0 0.8
 
 * the conveyor as in kernelbridge, with its inner nets at the top
-Xcore y1 y2 y3 x s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx 0 ddcc_in
+Xcore y1 y2 y3 x s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx vdd 0 ddcc_in
 Xfold s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx x outp outn ib_in vdd 0 ddcc_fold
 Xout outp outn x z ib_out vdd 0 ddcc_out
 

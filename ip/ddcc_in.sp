@@ -2,7 +2,8 @@
 * Every device hung from shifter node Sk sits in well Wk, which ddcc_fold holds about 0.3 V above Sk.
 * The body effect then lifts |Vt| by about 0.1 V at ff_hot, so a unit and its cascode fit between an
 * input at -25 mV and a fold node at 0.14 V.
-.subckt ddcc_in Y1 Y2 Y3 X S1 S2 S3 SX W1 W2 W3 WX N1 N2 N3 NX Q1 Q2 Q3 QX VSS
+* VDD reaches only the n-well ring that the layout draws around the p+ ring, so no device here uses it.
+.subckt ddcc_in Y1 Y2 Y3 X S1 S2 S3 SX W1 W2 W3 WX N1 N2 N3 NX Q1 Q2 Q3 QX VDD VSS
 
 * level shifter follower on Y1
 XF1 nf1 Y1 ef1 W1 sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 10 uA, L=2 for the highest lvt |Vt| and for matching

@@ -11,7 +11,7 @@
 
 * conveyor input stage: the drawn core and its folds
 .subckt conveyor Y1 Y2 Y3 X OUTP OUTN IB VDD VSS
-Xcore Y1 Y2 Y3 X s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx VSS ddcc_in
+Xcore Y1 Y2 Y3 X s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx VDD VSS ddcc_in
 Xfold s1 s2 s3 sx w1 w2 w3 wx n1 n2 n3 nx q1 q2 q3 qx X OUTP OUTN IB VDD VSS ddcc_fold
 .ends conveyor
 

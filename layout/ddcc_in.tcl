@@ -14,6 +14,8 @@ set track 1.1
 set well_gap 1.4
 set channel_gap 1.0
 set ring_gap 1.5
+set nring_gap 3.0
+set nring_well_w 1.0
 set res_count 14
 
 # each quad: its side of the array (-1 below), then its columns left to right as name, input,
@@ -240,6 +242,27 @@ foreach side {-1 1} {
     hwire m1 0 [expr {$side * ($res_ring_x - 0.2)}] [expr {$side * $ring_x}] 0.8
 }
 port_label VSS m1 -$ring_x 0
+
+# n+ tap ring on VDD outside the p+ ring, in an n-well strip of its own, with met1 all round.
+# The ring collects the carriers a lifted well injects into the substrate when a follower's source
+# junction opens during a supply ramp. Its well is painted after the generator, whose substrate
+# fill would otherwise cover it.
+set nring_x [expr {$ring_x + $nring_gap}]
+set nring_y [expr {$ring_y + $nring_gap}]
+box values 0 0 0 0
+sky130::guard_ring [expr {2 * $nring_x}] [expr {2 * $nring_y}] [dict merge $sky130::ruleset \
+    {plus_diff_type nsd plus_contact_type nsc sub_type psub viagl 100 viagr 100 viagt 96 viagb 96}]
+box values -${nring_x}um -${nring_y}um ${nring_x}um ${nring_y}um
+erase pwell
+property FIXED_BBOX {}
+set half [expr {$nring_well_w / 2.0}]
+foreach side {-1 1} {
+    rect nwell [expr {$side * $nring_x - $half}] [expr {-$nring_y - $half}] [expr {$side * $nring_x + $half}] [expr {$nring_y + $half}]
+    rect nwell [expr {-$nring_x - $half}] [expr {$side * $nring_y - $half}] [expr {$nring_x + $half}] [expr {$side * $nring_y + $half}]
+    vwire m1 [expr {$side * $nring_x}] [expr {-$nring_y - 0.25}] [expr {$nring_y + 0.25}]
+    hwire m1 [expr {$side * $nring_y}] [expr {-$nring_x - 0.25}] [expr {$nring_x + 0.25}]
+}
+port_label VDD m1 -$nring_x 0
 
 select top cell
 puts "ddcc_in: [lmap v [box values] {magic::i2u $v}]"
