@@ -59,16 +59,16 @@ XWD ps ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * On a supply ramp the shifter loops lift Sk long before the lift units conduct, and a well carries
 * several pF of cascode gate to body, so Wk trailed Sk by up to 0.61 V. Each well gets an lvt clamp,
 * off while Wk sits above Sk, and a MOS cap from Sk that accumulates once Sk passes Wk.
-XWC1 S1 W1 W1 W1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ conducts before the followers' source junctions at the hot corners, leaks 0.9 uA at ff_hot (lift 0.43 to 0.40 V)
+XWC1 S1 W1 W1 W1 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ conducts before the followers' source junctions at the hot corners; at l=0.5 its 0.9 uA leak at ff_hot took 27 mV off the lift and 4 mV off the pair cascodes
 XRB1 W1 wb1 VSS sky130_fd_pr__res_high_po_1p41 l=43 $ 10 kOhm, damps the cap at the shifter crossover; at 5 kOhm the ff_hot_1v62 margin fell to 45.3 deg
 XWB1 wb1 S1 wb1 wb1 sky130_fd_pr__pfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2.5 pF in accumulation, carries the well when the loop wakes at ss_cold; at w=20 the 1 us ramp left 35 mV to spare
-XWC2 S2 W2 W2 W2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XWC1
+XWC2 S2 W2 W2 W2 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches XWC1
 XRB2 W2 wb2 VSS sky130_fd_pr__res_high_po_1p41 l=43 $ matches XRB1
 XWB2 wb2 S2 wb2 wb2 sky130_fd_pr__pfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches XWB1
-XWC3 S3 W3 W3 W3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XWC1
+XWC3 S3 W3 W3 W3 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches XWC1
 XRB3 W3 wb3 VSS sky130_fd_pr__res_high_po_1p41 l=43 $ matches XRB1
 XWB3 wb3 S3 wb3 wb3 sky130_fd_pr__pfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches XWB1
-XWCx SX WX WX WX sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XWC1
+XWCx SX WX WX WX sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches XWC1
 XRBx WX wbx VSS sky130_fd_pr__res_high_po_1p41 l=43 $ matches XRB1
 XWBx wbx SX wbx wbx sky130_fd_pr__pfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches XWB1
 
