@@ -1080,3 +1080,39 @@ those rows, and it was stopped. The shifter fault was checked instead by applyin
 scratch copy of the tree and running ``op_ddcc`` at every corner, and the whole run in CI judged all
 seven faults. A patch renamed while a whole run was going also left that run's faults check with an
 error for the old name, since the run reads each patch when it reaches it.
+
+The lifted wells trailed their shifter nodes on a supply ramp
+-------------------------------------------------------------
+
+``well_tap`` (EN low) found a lifted well up to 0.61 V below its shifter node during a 20 ns
+supply ramp at ff_hot, and 0.45 V below during a 1 us ramp at ss_cold. At 125 C a follower's source
+junction, the emitter of a vertical PNP, starts to conduct near 0.4 V. The shifter loops lift Sk as
+soon as they wake, but the lift units mirror a regular-Vt diode and stay nearly off until VDD
+passes its |Vt|. Each well also carries several pF of cascode gate-to-body capacitance while the
+cascodes are off, and the 30 kOhm tie could not charge it in time. At ss_cold on the 1 us ramp S1
+rose 0.72 V in 80 ns with VDD near 1.2 V.
+
+Each well now has two parts in ``ddcc_fold``. An lvt clamp (80/1) runs from Sk to Wk with its
+gate and body on Wk. It is off while the well sits above its node and conducts before the junction
+does at the hot corners. At l = 0.5 its leak cost the lift 27 mV at ff_hot, and at l = 1 it costs
+8 mV. A 2.5 pF MOS capacitor (pfet_01v8 30/10) from Sk to the well through 10 kOhm accumulates once
+Sk passes Wk and carries the well at ss_cold. Tied straight to Wk it took up to 5 degrees off the
+shifter loops, and through 10 kOhm it damps them instead. A clamp alone left -439 mV at ss_cold,
+where the lvt |Vt| is highest, and a capacitor alone -459 mV at ff_hot. The core also gained an n+
+tap ring in n-well on VDD, 3 um outside its p+ ring, which collects what a junction injects into
+the substrate. ``ddcc_in`` therefore has a VDD port, and the cell grew to 193.0 by 136.6 um.
+
+With both parts the least V(W) - V(S) is -374 mV at tt on the 20 ns ramp and -339 mV at ss_cold on
+the 1 us ramp, and the shifter loops keep 47.1 degrees at worst (``well_tap`` and ``loop_shifter``,
+six corners, nominal, extracted ``ddcc_in``).
+
+The trim DAC's units lost their room at ff with 1.62 V
+------------------------------------------------------
+
+At the new corner ff_hot_1v62 ``dac_cascode_saturation`` read 10.4 mV against 20 mV. The bit
+units (pfet_01v8 1/4 on ``vbp``) had the least VSD over VDSAT, and their room is the drop across
+XRCP less the cascode's VSG over its bias diode. A longer XRCP gives the units that room and takes
+it from XCK, whose drain sits on the NMOS cascode diode, at ss_cold. Lengths of 110, 116, 120 and
+135 um gave 10.4, 24.1, 33.0 and 66.1 mV at ff_hot_1v62 and 40, 26.2, 16.8 and -17.9 mV at
+ss_cold, so XRCP is 116 um, which leaves both corners about 25 mV (``op_amp``, nominal, schematic
+``trim_dac``).
