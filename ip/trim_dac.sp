@@ -8,7 +8,7 @@ XMB3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMB4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XMB1
 XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ OTA tail, 2.5 uA, matches XMB1
 XMC vcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode bias sink, 2.5 uA, matches XMB1
-XRCP VDD acp VSS sky130_fd_pr__res_high_po_0p35 l=110   $ about 110 kOhm, 0.27 to 0.32 V at 2.5 uA over the corners, the room of the unit and switch below each cascode
+XRCP VDD acp VSS sky130_fd_pr__res_high_po_0p35 l=116   $ about 116 kOhm, the room of the unit and switch below each cascode; 110 left the units 10 mV at ff_hot_1v62 and 120 left XCK 17 mV at ss_cold
 XMCP vcp vcp acp VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ density of XC0, well on VDD as the cascodes'
 
 * OTA forcing VREF on the replica string
