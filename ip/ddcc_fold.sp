@@ -21,9 +21,12 @@ XPD2 pbd pbd ed2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 XRD2 VDD ed2 VDD sky130_fd_pr__res_high_po_1p41 l=340 $ matches XRD1
 
 * fold cascode gate
-* The fold level is a fixed fraction of the VSG of a pair cascode replica, so it follows the
-* cascodes' own room and the resistor corner cancels in the divider. XNK takes XPV1's current back
-* out of the tap, which leaves the divider alone to set rv.
+* The fold level is the sum of two ratios. A divider takes 0.093 of the VSG of a pair cascode
+* replica (lvt, well lifted like the real ones, gate at VSS), which follows the cascodes' room over
+* process and lift. XNG runs at 3.3 times the density of the fold cascodes, so its extra VGS adds a
+* part that rises with temperature as the sinks' VDSAT does. A VSG ratio alone (0.4) put the level
+* 140 mV higher at ss_cold and cost the shifter loops 7 deg at -40 C, because the fold sinks then
+* leave the knee that had been damping those loops. XNK returns XPV1's current out of the tap.
 XRT1 rs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica feed, three 5 uA units cover the divider and leave the cascode near its own current
 XRT2 rs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XRT1
 XRT3 rs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XRT1
@@ -35,10 +38,10 @@ XRWSb rs ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XRRF rs re VSS sky130_fd_pr__res_high_po_1p41 l=30 $ copies XRF1
 XRU rm VSS re rw sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ copies XF1, gate at VSS
 XRC VSS VSS rm rw sky130_fd_pr__pfet_01v8_lvt w=300 l=0.7 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.38 $ copies XFC1, its source sits at the cascode VSG
-XRK1 rm rv VSS sky130_fd_pr__res_high_po_1p41 l=206 $ upper leg, 48 kOhm
-XRK2 rv VSS VSS sky130_fd_pr__res_high_po_1p41 l=138 $ lower leg, ratio 0.40 centres the ff_hot window
+XRK1 rm rv VSS sky130_fd_pr__res_high_po_1p41 l=312 $ upper leg, 72 kOhm
+XRK2 rv VSS VSS sky130_fd_pr__res_high_po_1p41 l=32 $ lower leg, ratio 0.093, with XNG keeps the level at -40 C where one resistor had it
 XPV1 vcg pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 5 uA
-XNG vcg vcg rv VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XFG at its density
+XNG vcg vcg rv VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 3.3 times the density of XFG, centres the ff_hot window
 XNK rv IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns XPV1's 5 uA, a fold sink unit at the fold level
 
 * wide-swing cascode gate for the summing mirror
