@@ -1116,3 +1116,52 @@ it from XCK, whose drain sits on the NMOS cascode diode, at ss_cold. Lengths of 
 135 um gave 10.4, 24.1, 33.0 and 66.1 mV at ff_hot_1v62 and 40, 26.2, 16.8 and -17.9 mV at
 ss_cold, so XRCP is 116 um, which leaves both corners about 25 mV (``op_amp``, nominal, schematic
 ``trim_dac``).
+
+The fold level rose with the poly corner
+----------------------------------------
+
+The fold level was 5 uA times XRL. It followed the poly corner and IBIAS, while the room above
+it (the pair cascodes' VSG with the input at its bottom) and below it (the fold sinks' VDSAT, about
+103 mV when hot) follow the MOS corner. At ff with high poly, 1.98 V and 125 C the level rose to
+174 mV and left the pair cascodes 1.0 mV over VDSAT (``op_ddcc``, vcm = 0, nominal, extracted
+``ddcc_in``).
+
+The level is now the sum of two ratios. A replica of one follower unit and its cascode (lvt, 7
+kOhm degeneration, its well lifted by a copy of the well lift, gates at VSS) gives the cascodes'
+VSG, and a divider of like res_high_po (XRK1 over XRK2) takes 0.093 of it. The fold cascodes' gate
+diode XNG stands on the divider's tap at 3.3 times their density, so its extra VGS adds a part that
+rises with temperature as the sinks' VDSAT does. XNK takes XNG's 5 uA back out of the tap. The
+resistor corner cancels in the divider, and no absolute resistor sets the level.
+
+A VSG ratio alone (0.40) put the level 140 mV higher at ss_cold. The fold sinks then left the knee
+that had been damping the shifter loops, and ``loop_shifter`` fell to 39.2 degrees at ss_cold and
+35.5 at ff_hot_poly_high, both at -40 C. The mixed ratio keeps the level at -40 C where the resistor
+had it. ``stack_saturation`` is 30.6 mV at ff_hot_poly_high and 28.8 mV at ff_hot.
+
+At ff with 1.62 V it stays short, 10.1 mV at vcm = 0, because the cascodes and the sinks share only
+about 31 mV there against the 40 mV that two 20 mV margins need. The lift falls with the supply,
+and the sinks' VDSAT sits near its weak-inversion floor (2 n kT/q is about 90 mV at 125 C), so the
+level cannot buy room at one end without taking it from the other. A longer XRLD (80 um) raised the
+shared room to 51 mV there but left the lift units XWI 68 mV of VSD at ss_cold, and no law of VDD
+less a regular-Vt VSG can tell ss_hot from ff_hot_1v62, whose VSG differ by 3 mV. The three
+attempts are in doc/records/stack_saturation.
+
+Supply ripple reached X through the fold
+----------------------------------------
+
+The ``psrr`` bench found 52.8 dB of input-referred supply rejection at 100 kHz at tt and 45.2 dB at
+ff_hot_1v62. Giving each block its own supply in a scratch copy of the bench traced it to the
+fold. The fold cascodes XPG2 and XPGx drained into the summing mirror's diode node ``sum``, which
+followed VDD at 0.997 V/V, while XPG1 and XPG3 drain into OUTN, which follows it at 0.03 V/V. The
+fold sinks below them run about 0.14 V from triode, so the two sides drew unequal ripple currents,
+0.38 to 0.88 uA per volt, which pair B had to take up. X then moved about 2 mV per volt of supply.
+Per block at tt, ``ddcc_fold`` alone gave 51.7 dB, ``ddcc_out`` 56.3 dB, ``bias`` 59.8 dB,
+``miller_buf`` 74 dB and ``trim_dac`` 96 dB at 100 kHz, and the paths partly cancel.
+
+An NMOS cascode XMN, its gate on the class-AB line ``vbn``, now sits between the mirror's diode
+and ``sum``, so ``sum`` sits within 20 mV of OUTN at tt and ff_hot and both sides of the fold see
+the same drain. The rejection at 100 kHz rose to 60.6 dB at tt, 56.8 at ss_hot, 55.2 at ff_hot,
+59.6 at ff_hot_poly_high and 52.5 at ff_hot_1v62, and 1 MHz stayed above 40.7 dB (``psrr``, vcm =
+0, nominal, schematic). At ss_cold it barely moved, 48.8 dB, because the mirror's diode node sits
+at 0.44 V and leaves XMN in triode, and the class-AB control's PMOS replica is starved there (vbp
+near 35 mV with XSP in triode), so OUTP follows only 60 % of the supply.
