@@ -180,28 +180,28 @@ XMN mg vbn sum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 p
 * XSP sinks 13 mV, so the idle current fell to 2.4 uA a unit.
 * Each replica now runs with its drain on a diode at the level of the opposite output node, and a
 * copy of its unit diode compares the replica current with the sinks. A follower drives vbp (vbn),
-* so the sinks keep their VDS at ss_cold while vbp sits 40 mV above VSS. With the sinks on the
+* so the sinks keep their VDS at ss_cold while vbp sits within 60 mV of VSS. With the sinks on the
 * replica itself they fell into triode there and OUTP followed only 60 % of the supply.
 XAN1 OUTP vbn OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating nfet, matches XANR
 XAN2 OUTP vbn OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XAN1
-XAP1 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ floating pfet, well on OUTP, matches XAPR, at W=4 vbp would have to sit below VSS at ss_cold
+XAP1 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ floating pfet, well on OUTP, matches XAPR, W=16 lifts vbp 40 mV off VSS at ss_cold
 XAP2 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XAP1, shares its well
 XSN1 nm pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
 XSN2 nm pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSN1
 XANR and vbn an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XAN
-XAND and and VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ puts the replica's drain at the level of OUTP, as XOPR
-XONR an an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 7/8 of one ddcc_out nfet unit (16/2): idle at 8/7 of the matched value, for THD at ss_cold with the Z copy at ss_hot still inside 0.3 %
-XONM nm an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ copies the replica current, matches XONR
+XAND and and VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ puts the replica's drain at the level of OUTP, as XOPR
+XONR an an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one ddcc_out nfet unit (16/2): at 14/2 the idle reached 15.8 uA at ff_hot and the Z copy 0.57 %
+XONM nm an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies the replica current, matches XONR
 XFN VSS nm vbn vbn sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower, well on its source
 XCNM nm VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the loop, holds vbn to VSS above it
 XSFN vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower bias, may enter triode at ss_cold inside the loop
-XOPR ap ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 7/8 of one ddcc_out pfet unit, matches XONR
+XOPR ap ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one ddcc_out pfet unit, matches XONR
 XAPR ad vbp ap ap sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XAP, well on ap
-XADR ad ad VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ puts the replica's drain at the level of OUTN, as XONR
-XOPM pm ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ copies the replica current, matches XOPR
+XADR ad ad VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ puts the replica's drain at the level of OUTN, as XONR
+XOPM pm ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies the replica current, matches XOPR
 XSP1 pm IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit sink
 XSP2 pm IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XSP1
-XFP VDD pm vbp vbp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ follower in its own p-well on vbp (deep n-well), because with body effect XOPM fell into triode at ff_hot
+XFP VDD pm vbp VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower, wide so its VGS at ff_hot leaves XOPM 0.19 V
 XCPM pm VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the loop, holds vbp to VDD above it
 XSF vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower bias, in triode at ss_cold, inside the loop
 
