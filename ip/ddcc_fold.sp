@@ -28,7 +28,7 @@ XRL rl VSS VSS sky130_fd_pr__res_high_po_1p41 l=110 $ fold level
 * wide-swing cascode gate for the summing mirror
 XNC1 vbc IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit sink
 XNC2 vbc IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XNC1
-XPC vbc vbc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets vbc so XMR and XMRC share the 0.42 V left under the lvt mirror at ff_hot
+XPC vbc vbc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sets vbc so XMR keeps 0.2 V and XMRC the rest at ff_hot
 
 * well lift
 * The lift current is (VDD - VSG)/R of a regular-Vt diode, so it is largest where the lvt |Vt| is
@@ -168,9 +168,9 @@ XPGx sum vcg QX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps
 * XMN holds sum near OUTN, so XPG2 and XPGx see the same drain as XPG1 and XPG3. With sum on the
 * mirror diode it rode on VDD while OUTN sits on VSS, and the fold sinks, close to triode, turned
 * that into a differential current: about 1 mV/V of supply at X, 53 dB of rejection at tt.
-XML ml mg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 47 uA, lvt leaves XMN 0.18 V at ss_cold, L=2 keeps room for XMLC at ff_hot
+XML ml mg VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 47 uA, regular Vt so XMLC keeps its VSD at ff_hot and the mirror stays balanced
 XMLC mg vbc ml VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ cascode, L=1 for ro
-XMR mr mg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches XML
+XMR mr mg VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ matches XML
 XMRC OUTP vbc mr VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ matches XMLC
 XMN mg vbn sum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input cascode on the class-AB line, regular Vt puts sum within 20 mV of OUTN at tt and ff_hot
 
@@ -178,32 +178,18 @@ XMN mg vbn sum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 p
 * The floating pfets and their replica sit in wells tied to their own sources. With the wells on
 * VDD, body effect added 0.1 V to their VSG, and at ss_cold the replica stack XOPR + XAPR left the
 * XSP sinks 13 mV, so the idle current fell to 2.4 uA a unit.
-* Each replica now runs with its drain on a diode at the level of the opposite output node, and a
-* copy of its unit diode compares the replica current with the sinks. A follower drives vbp (vbn),
-* so the sinks keep their VDS at ss_cold while vbp sits within 60 mV of VSS. With the sinks on the
-* replica itself they fell into triode there and OUTP followed only 60 % of the supply.
 XAN1 OUTP vbn OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating nfet, matches XANR
 XAN2 OUTP vbn OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XAN1
-XAP1 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ floating pfet, well on OUTP, matches XAPR, W=16 lifts vbp 40 mV off VSS at ss_cold
-XAP2 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XAP1, shares its well
-XSN1 nm pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
-XSN2 nm pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSN1
-XANR and vbn an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XAN
-XAND and and VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ puts the replica's drain at the level of OUTP, as XOPR
-XONR an an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one ddcc_out nfet unit (16/2): at 14/2 the idle reached 15.8 uA at ff_hot and the Z copy 0.57 %
-XONM nm an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies the replica current, matches XONR
-XFN VSS nm vbn vbn sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower, well on its source
-XCNM nm VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the loop, holds vbn to VSS above it
-XSFN vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower bias, may enter triode at ss_cold inside the loop
-XOPR ap ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one ddcc_out pfet unit, matches XONR
-XAPR ad vbp ap ap sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XAP, well on ap
-XADR ad ad VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ puts the replica's drain at the level of OUTN, as XONR
-XOPM pm ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies the replica current, matches XOPR
-XSP1 pm IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit sink
-XSP2 pm IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XSP1
-XFP VDD pm vbp VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower, wide so its VGS at ff_hot leaves XOPM 0.19 V
-XCPM pm VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the loop, holds vbp to VDD above it
-XSF vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower bias, in triode at ss_cold, inside the loop
+XAP1 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pfet, well on OUTP, matches XAPR
+XAP2 OUTN vbp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XAP1, shares its well
+XSN1 vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
+XSN2 vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSN1
+XANR vbn vbn an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XAN
+XONR an an VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 7/8 of one ddcc_out nfet unit (16/2): idle at 8/7 of the matched value, for THD at ss_cold with the Z copy at ss_hot still inside 0.3 %
+XOPR ap ap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 7/8 of one ddcc_out pfet unit, matches XONR
+XAPR vbp vbp ap ap sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XAP, well on ap
+XSP1 vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit sink
+XSP2 vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XSP1
 
 * X loop compensation into the low-impedance cascode sources
 * The X node capacitance adds a zero to I_Z at 1/(2 pi R1 C), so these caps and the
