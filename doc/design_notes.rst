@@ -1165,3 +1165,25 @@ the same drain. The rejection at 100 kHz rose to 60.6 dB at tt, 56.8 at ss_hot, 
 0, nominal, schematic). At ss_cold it barely moved, 48.8 dB, because the mirror's diode node sits
 at 0.44 V and leaves XMN in triode, and the class-AB control's PMOS replica is starved there (vbp
 near 35 mV with XSP in triode), so OUTP follows only 60 % of the supply.
+
+Equal fold cascodes, and the class-AB replica at ss_cold
+--------------------------------------------------------
+
+XPG1 and XPG3 were 12.5 % wider than XPG2 and XPGx because ``sum`` rode near VDD while OUTN sat
+near VSS, and the cascodes' DIBL parted their sources when hot. With XMN holding ``sum`` at OUTN's
+level that skew put Q1 and Q3 about 5 mV above Q2 and QX and carried supply ripple through the fold
+sinks. Back at w = 20 um the rejection at 100 kHz rose by 4 to 9 dB at the hot corners (tt 65.3,
+ss_hot 61.2, ff_hot 62.1, ff_hot_poly_high 62.0, ff_hot_1v62 61.4 dB). The nominal drift moved
+from -9.7 to 0.9 uV/C at ff_hot and from -2.0 to 3.2 uV/C at ss_cold, and the worst nominal
+``offset_hold`` fell from 1.51 to 0.75 mV (``psrr`` and ``offset_hold``, nominal, schematic folds,
+extracted ``ddcc_in``).
+
+At ss_cold the rejection stays near 49.6 dB. The class-AB control's PMOS replica stacks two VSG
+(XOPR and XAPR) under VDD and leaves its sinks XSP in triode at 1.62 V and -40 C, so OUTP follows
+only 60 % of the supply and the output idle moves about 175 uA per volt, and XMN has no room under
+the regular-Vt mirror diode there. Replicas that drive vbp and vbn through followers, with their
+drains on diodes near the output nodes' levels, kept every sink saturated and gave 60.8 to 65.8
+dB at every corner. They need an lvt summing mirror for XMN's room, and that mirror took the step
+overshoot at ff_hot to 10.9 % and THD to -59.8 dBc, while the 1 MHz rejection fell to 39.4 dB at
+ss_hot and ff_hot_poly_high. They are not used, and ``psrr_100k`` at ss_cold is listed with three
+records in doc/records/psrr_100k.
