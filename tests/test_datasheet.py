@@ -20,7 +20,8 @@ def make_hold_run(run, drift_of_seed, skip=None):
             (folder / "run.log").write_text("\n".join(lines) + "\n")
     rows = ["row,where,value,unit,netlist"]
     for corner in datasheet.CORNERS:
-        rows += [f'offset_hold_3sigma,"{corner}, 3sigma of 16 samples",{value},mV,schematic' for value in (-1.2, 0.9)]
+        row = "offset_hold_3sigma_crossings" if corner.startswith("ff_hot_") else "offset_hold_3sigma"
+        rows += [f'{row},"{corner}, 3sigma of 16 samples",{value},mV,schematic' for value in (-1.2, 0.9)]
     (run / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
 
 
@@ -45,10 +46,11 @@ def test_gain_ranges_need_both_ends(tmp_path):
     rows = ["row,where,value,unit,netlist"]
     for corner in datasheet.CORNERS:
         for vcm in ("0.0", "0.4"):
-            rows += [f'gain_3sigma,"{corner} vcm={vcm}, 3sigma of 16 samples",{value},dB,schematic'
+            row = "gain_3sigma_crossings" if corner.startswith("ff_hot_") else "gain_3sigma"
+            rows += [f'{row},"{corner} vcm={vcm}, 3sigma of 16 samples",{value},dB,schematic'
                      for value in (17.8, 18.2)]
     (tmp_path / "spec" / "values.csv").write_text("\n".join(rows[:-1]) + "\n")
-    with pytest.raises(SystemExit, match="no three-sigma pair at ff_hot vcm=0.4"):
+    with pytest.raises(SystemExit, match="no three-sigma pair at ff_hot_1v62 vcm=0.4"):
         datasheet.gain_table(str(tmp_path))
     (tmp_path / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
     assert "17.80 to 18.20 dB" in datasheet.gain_table(str(tmp_path))

@@ -33,15 +33,17 @@ def test_minus_3db_of_one_pole():
 
 
 def test_gain_plot_names_its_runs(tmp_path):
-    make_ac_run(tmp_path, {"tt": 20e6, "ss_cold": 12e6, "ss_hot": 16e6, "ff_hot": 17e6})
+    make_ac_run(tmp_path, {"tt": 20e6, "ss_cold": 12e6, "ss_hot": 16e6, "ff_hot": 17e6,
+                            "ff_hot_poly_high": 15e6, "ff_hot_1v62": 16e6})
     figure, source = plots.plot_gain(str(tmp_path), 0.4)
-    assert source == "ac bench, tt, ss_cold, ss_hot, ff_hot at vcm = 0.4 V, nominal, extracted ddcc_in"
+    assert source == "ac bench, tt, ss_cold, ss_hot, ff_hot, ff_hot_poly_high, ff_hot_1v62 at vcm = 0.4 V, nominal, extracted ddcc_in"
     labels = [text.get_text() for text in figure.axes[0].get_legend().get_texts()]
     assert "ss_cold: 18.00 dB, 12.0 MHz" in labels
 
 
 def test_schematic_run_says_so(tmp_path):
-    make_ac_run(tmp_path, {"tt": 20e6, "ss_cold": 12e6, "ss_hot": 16e6, "ff_hot": 17e6}, drawn=False)
+    make_ac_run(tmp_path, {"tt": 20e6, "ss_cold": 12e6, "ss_hot": 16e6, "ff_hot": 17e6,
+                            "ff_hot_poly_high": 15e6, "ff_hot_1v62": 16e6}, drawn=False)
     assert plots.plot_gain(str(tmp_path), 0.4)[1].endswith("nominal, schematic")
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from plots import PlotError, read_yield, run_folder  # noqa: E402
 
 DATASHEET = "doc/datasheet.rst"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_poly_high", "ff_hot_1v62"]
 SEEDS = range(1, 17)
 
 # offset budget once the part has moved: the specification's 1.5 mV less half an LSB of residual
@@ -53,15 +53,15 @@ def printed(path, name):
     return float(found[0])
 
 
-def three_sigma_ranges(run, row):
-    """Where to (mean - 3 sigma, mean + 3 sigma) of a statistic = "3sigma" row, as sign-off judged it."""
+def three_sigma_ranges(run, *rows):
+    """Where to (mean - 3 sigma, mean + 3 sigma) of statistic = "3sigma" rows, as sign-off judged them."""
     ranges = {}
     path = os.path.join(run, "spec", "values.csv")
     if not os.path.isfile(path):
         raise SystemExit(f"datasheet: {path}: missing")
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            if record["row"] == row:
+            if record["row"] in rows:
                 ranges.setdefault(record["where"].split(",")[0], []).append(float(record["value"]))
     return {where: (min(values), max(values)) for where, values in ranges.items() if len(values) == 2}
 
@@ -74,8 +74,8 @@ def three_sigma_cell(ranges, where, unit, digits):
 
 
 def drift_table(run):
-    """offset_hold's drift over its seeds at each corner, the twin's far-end range, and the rule to calibrate again."""
-    far = three_sigma_ranges(run, "offset_hold_3sigma")
+    """offset_hold's drift over its seeds at each corner, the three-sigma rows' far-end range, and the rule to calibrate again."""
+    far = three_sigma_ranges(run, "offset_hold_3sigma", "offset_hold_3sigma_crossings")
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - drift, median magnitude", "     - drift, sigma",
              "     - drift, mean + 3 sigma magnitude", "     - far-end offset, mean - 3 sigma to mean + 3 sigma"]
@@ -102,8 +102,8 @@ def drift_table(run):
 
 
 def gain_table(run):
-    """gain_3sigma's mean - 3 sigma and mean + 3 sigma at each corner and common mode."""
-    ranges = three_sigma_ranges(run, "gain_3sigma")
+    """The three-sigma gain rows' mean - 3 sigma and mean + 3 sigma at each corner and common mode."""
+    ranges = three_sigma_ranges(run, "gain_3sigma", "gain_3sigma_crossings")
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - vcm = 0", "     - vcm = 0.4 V"]
     for corner in CORNERS:
         lines += [f"   * - {corner}"] + [f"     - {three_sigma_cell(ranges, f'{corner} vcm={vcm}', 'dB', 2)}"

@@ -19,8 +19,9 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_poly_high", "ff_hot_1v62"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange",
+           "ff_hot_poly_high": "tab:brown", "ff_hot_1v62": "tab:olive"}
 WIDTH_PX, HEIGHT_PX, DPI = 640, 400, 100
 TONE_HZ = 100e3
 ENABLE_S = 1e-6
