@@ -1136,7 +1136,8 @@ resistor corner cancels in the divider, and no absolute resistor sets the level.
 A VSG ratio alone (0.40) put the level 140 mV higher at ss_cold. The fold sinks then left the knee
 that had been damping the shifter loops, and ``loop_shifter`` fell to 39.2 degrees at ss_cold and
 35.5 at ff_hot_poly_high, both at -40 C. The mixed ratio keeps the level at -40 C where the resistor
-had it. ``stack_saturation`` is 30.6 mV at ff_hot_poly_high and 28.8 mV at ff_hot.
+had it. With this change alone ``stack_saturation`` read 30.6 mV at ff_hot_poly_high and 28.8 mV
+at ff_hot, and in the sign-off run of the finished netlist 29.0 and 23.8 mV.
 
 At ff with 1.62 V it stays short, 10.1 mV at vcm = 0, because the cascodes and the sinks share only
 about 31 mV there against the 40 mV that two 20 mV margins need. The lift falls with the supply,
@@ -1187,3 +1188,18 @@ dB at every corner. They need an lvt summing mirror for XMN's room, and that mir
 overshoot at ff_hot to 10.9 % and THD to -59.8 dBc, while the 1 MHz rejection fell to 39.4 dB at
 ss_hot and ff_hot_poly_high. They are not used, and ``psrr_100k`` at ss_cold is listed with three
 records in doc/records/psrr_100k.
+
+The drift's spread rose with the crossing work
+----------------------------------------------
+
+In the sign-off run of this version the held offset's drift has a sigma of 5.2 to 6.6 uV/C over
+seeds 1 to 16 at the six corners, against 3.7 to 4.2 uV/C at the four corners of the version
+before, and ``offset_hold_3sigma`` reads 3.60 mV at ss_cold against 2.33 mV. Two parts of it are
+known. Equal fold cascodes raised the nominal drift at ss_cold and ss_hot from about 2.0 to 3.1
+uV/C, because XMN is in triode there and the fold's two drains part again. Every device added
+ahead of the fold sinks (the level replica, the well clamps) draws the later mismatch anew, and a
+sigma from 16 seeds carries about 18 % of standard error. The rest, a rise at every corner
+including tt, was not traced in this version; the suspects are the fold level, which now falls
+with temperature where the resistor's rose and leaves the fold sinks nearer their knee when hot,
+and the clamps' leakage. A split of the drift by device (1 mV on each gate scaled by the kit's Avt,
+as for the last version) is the next run.
