@@ -1199,7 +1199,7 @@ known. Equal fold cascodes raised the nominal drift at ss_cold and ss_hot from a
 uV/C, because XMN is in triode there and the fold's two drains part again. Every device added
 ahead of the fold sinks (the level replica, the well clamps) draws the later mismatch anew, and a
 sigma from 16 seeds carries about 18 % of standard error. The rest, a rise at every corner
-including tt, was not traced in this version; the suspects are the fold level, which now falls
-with temperature where the resistor's rose and leaves the fold sinks nearer their knee when hot,
-and the clamps' leakage. A split of the drift by device (1 mV on each gate scaled by the kit's Avt,
+including tt, was not traced in this version; the suspects are the fold level, which now follows
+the cascodes' VSG over temperature instead of a resistor and so sets the fold sinks' VDS
+differently when hot, and the clamps' leakage. A split of the drift by device (1 mV on each gate scaled by the kit's Avt,
 as for the last version) is the next run.
