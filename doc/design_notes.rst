@@ -1088,7 +1088,7 @@ The lifted wells trailed their shifter nodes on a supply ramp
 supply ramp at ff_hot, and 0.45 V below during a 1 us ramp at ss_cold. At 125 C a follower's source
 junction, the emitter of a vertical PNP, starts to conduct near 0.4 V. The shifter loops lift Sk as
 soon as they wake, but the lift units mirror a regular-Vt diode and stay nearly off until VDD
-passes its |Vt|. Each well also carries several pF of cascode gate-to-body capacitance while the
+passes its \|Vt\|. Each well also carries several pF of cascode gate-to-body capacitance while the
 cascodes are off, and the 30 kOhm tie could not charge it in time. At ss_cold on the 1 us ramp S1
 rose 0.72 V in 80 ns with VDD near 1.2 V.
 
@@ -1098,7 +1098,7 @@ does at the hot corners. At l = 0.5 its leak cost the lift 27 mV at ff_hot, and 
 8 mV. A 2.5 pF MOS capacitor (pfet_01v8 30/10) from Sk to the well through 10 kOhm accumulates once
 Sk passes Wk and carries the well at ss_cold. Tied straight to Wk it took up to 5 degrees off the
 shifter loops, and through 10 kOhm it damps them instead. A clamp alone left -439 mV at ss_cold,
-where the lvt |Vt| is highest, and a capacitor alone -459 mV at ff_hot. The core also gained an n+
+where the lvt \|Vt\| is highest, and a capacitor alone -459 mV at ff_hot. The core also gained an n+
 tap ring in n-well on VDD, 3 um outside its p+ ring, which collects what a junction injects into
 the substrate. ``ddcc_in`` therefore has a VDD port, and the cell grew to 193.0 by 136.6 um.
 
