@@ -49,16 +49,21 @@ at VREF, so OUT = VREF + (R2/R1)(INP - INN) - R2 I_trim.
 
 Every row of the specification and of the project, with its limit, typical and worst figure and
 the view it ran on, is in the datasheet's results table, which `make datasheet` fills from one
-`signoff run signoff/kernelbridge.toml`. In the sign-off run of this version (four corners,
-extracted `ddcc_in` wherever the conveyor is in the bench) the amplifier has one operating state
-and keeps OUT within 50 mV of its value down to a supply of 1.35 V at ss_cold (1.37 V on the worst
-of 16 seeds), and IBIAS sits at 0.43 V or more with 10 uA taken by an NMOS mirror. The gain over
-16 seeds has a sigma of 0.061 to 0.091 dB, with its mean plus three sigma at 18.34 dB at ss_cold,
-and THD is -63.1 dBc at worst (ff_hot). With the trim code held, the offset drifts 2.4 to 3.6 uV/C
-typically (median over seeds 1 to 16 at each corner) and 13.9 uV/C at three sigma (`offset_hold`, ff_hot), so a part should be calibrated
-again once its temperature has moved by 80 C (datasheet, Offset over temperature). The datasheet's table
-holds every other row's worst figure. `signoff run signoff/ddcc_in.toml` passes DRC and LVS of the drawn core
-(24,253 um2) and its `pair_linearity` row.
+`signoff run signoff/kernelbridge.toml`. The rows run at the specification's four corners and at
+two crossings where poly and MOS corners part (ff at 1.98 V and 125 C with high poly, ff at 1.62 V
+and 125 C with low poly). In the sign-off run of this version (extracted `ddcc_in` wherever the
+conveyor is in the bench) the amplifier has one operating state and keeps OUT within 50 mV of its
+value down to a supply of 1.35 V at ss_cold, and IBIAS sits at 0.43 V or more with 10 uA taken by
+an NMOS mirror. The gain over 16 seeds has a sigma of 0.054 to 0.071 dB, with its mean plus three
+sigma at 18.2999 dB at ss_cold, and THD is -61.6 dBc at worst (ff at 1.62 V). Supply rejection
+referred to the input is 60.1 dB or more at 100 kHz except at ss_cold (49.9 dB), and 38.4 dB at
+worst at 1 MHz. After a 0.4 V common-mode edge OUT is back within 4 mV in 97 ns or less. With the
+trim code held, the offset drifts 4.4 to 5.5 uV/C typically (median over seeds 1 to 16 at each
+corner) and 22.9 uV/C at three sigma (`offset_hold`, ff at 1.62 V), so a part should be calibrated
+again once its temperature has moved by 50 C (datasheet, Offset over temperature). The datasheet's
+table holds every other row's worst figure. `signoff run signoff/ddcc_in.toml` passes DRC and LVS
+of the drawn core (26,354 um2, with a p+ ring on VSS and an n-well ring on VDD) and its
+`pair_linearity` row.
 
 What is not met yet, and every part not built yet, is listed with its reason in
 `signoff/pending`, which CI prints.
@@ -82,9 +87,9 @@ make datasheet # the datasheet's results and yield tables from the same run
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 18.8 minutes, most of it in
-the kernelbridge sign-off run (1,061 s for its rows and 32 s for its faults), whose longest benches
-are `offset_hold`, `thd`, `supply_sweep` and `calibration`.
+On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 29.1 minutes, most of it in
+the kernelbridge sign-off run (1,424 s for its rows and 288 s for its eight faults), whose longest
+benches are `offset_hold`, `thd`, `supply_sweep` and `cmrr` (seconds from each run log's start to its end).
 
 ## Ports
 
