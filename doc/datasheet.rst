@@ -191,10 +191,11 @@ Over seeds 1 to 16 at each corner (``offset_hold``, extracted ``ddcc_in``, gener
 datasheet`` from the sign-off run) the drift and the far-end offset spread as follows. The
 three-sigma figures are the mean plus or minus three sigma of the 16 seeds, which the
 ``offset_hold_3sigma`` row and its twin at the crossings hold to the specification's 1.5 mV. In
-this version the drift's sigma is about 40 % above the 3.7 to 4.2 uV/C of the version before the
-crossing corners, on a new draw of the fold's mismatch, and the rule for calibrating again fell
-from 80 to 50 C. Its cause has not been traced (design notes, The drift's spread rose with the
-crossing work).
+this version the drift's sigma over the 16 seeds is about 40 % above the 3.7 to 4.2 uV/C of the
+version before the crossing corners, and the rule for calibrating again fell from 80 to 50 C. A
+split by device predicts the same drift sigma as before (0.72 against 0.71 mV over the range at
+ss_hot), so most of the rise is the new draw of 16 seeds, and the rest is a nominal drift of 3.1
+uV/C at the ss corners (design notes, The drift's spread rose with the crossing work).
 
 .. drift table start
 

@@ -1194,12 +1194,15 @@ The drift's spread rose with the crossing work
 
 In the sign-off run of this version the held offset's drift has a sigma of 5.2 to 6.6 uV/C over
 seeds 1 to 16 at the six corners, against 3.7 to 4.2 uV/C at the four corners of the version
-before, and ``offset_hold_3sigma`` reads 3.60 mV at ss_cold against 2.33 mV. Two parts of it are
-known. Equal fold cascodes raised the nominal drift at ss_cold and ss_hot from about 2.0 to 3.1
-uV/C, because XMN is in triode there and the fold's two drains part again. Every device added
-ahead of the fold sinks (the level replica, the well clamps) draws the later mismatch anew, and a
-sigma from 16 seeds carries about 18 % of standard error. The rest, a rise at every corner
-including tt, was not traced in this version; the suspects are the fold level, which now follows
-the cascodes' VSG over temperature instead of a resistor and so sets the fold sinks' VDS
-differently when hot, and the clamps' leakage. A split of the drift by device (1 mV on each gate scaled by the kit's Avt,
-as for the last version) is the next run.
+before, and ``offset_hold_3sigma`` reads 3.60 mV at ss_cold against 2.33 mV. The devices' own
+sensitivity did not change. A split at ss_hot (scratch copy of ``offset_hold``, nominal, code 32,
+1 mV on each gate scaled by the kit's Avt, every analog block) predicts a drift sigma of 0.721 mV
+over the range, against 0.708 mV on the version before: the shifter sinks XFK 22 %, the pair fold
+sinks XPK 16 %, the class-AB output units 32 %, the summing mirror 16 %, and the fold cascodes XFG
+and XPG 10 % (4 % before, since the new fold level moves their drains). What moved is the rest.
+Every device added ahead of the fold sinks (the level replica, the well clamps) draws the later
+mismatch anew, and a sigma from 16 seeds carries about 18 % of standard error, so this draw reads
+0.92 mV where the split predicts 0.72 mV (the last draw read 0.63 mV). Equal fold cascodes also
+raised the nominal drift at ss_cold and ss_hot from about 2.0 to 3.1 uV/C (0.47 mV over the range
+at ss_hot), because XMN is in triode there and the fold's two drains part again, and that moves
+the mean at both ss corners.
