@@ -813,23 +813,23 @@ Calibration yield
    * - tt
      - 1000
      - 1000 (100.0 %)
-     - 0.767 mV
-     - 7 to 54
+     - 0.892 mV
+     - 13 to 48
    * - ss_cold
      - 1000
      - 1000 (100.0 %)
-     - 0.857 mV
-     - 8 to 58
+     - 1.095 mV
+     - 14 to 50
    * - ss_hot
      - 1000
      - 1000 (100.0 %)
-     - 0.675 mV
-     - 12 to 49
+     - 1.059 mV
+     - 17 to 44
    * - ff_hot
      - 1000
      - 1000 (100.0 %)
-     - 0.709 mV
-     - 12 to 49
+     - 0.942 mV
+     - 16 to 44
 
 .. yield table end
 

@@ -198,16 +198,16 @@ corner (about 16 minutes with its default of 6 jobs) and writes `model/spreads.c
 
 | corner | parameter sets | within 1.5 mV | worst residual |
 |---|---|---|---|
-| tt | 1000 | 1000 (100.0 %) | 0.767 mV (seed 708) |
-| ss_cold | 1000 | 1000 (100.0 %) | 0.857 mV (seed 137) |
-| ss_hot | 1000 | 1000 (100.0 %) | 0.675 mV (seed 575) |
-| ff_hot | 1000 | 1000 (100.0 %) | 0.709 mV (seed 460) |
+| tt | 1000 | 1000 (100.0 %) | 0.892 mV (seed 768) |
+| ss_cold | 1000 | 1000 (100.0 %) | 1.095 mV (seed 721) |
+| ss_hot | 1000 | 1000 (100.0 %) | 1.059 mV (seed 25) |
+| ff_hot | 1000 | 1000 (100.0 %) | 0.942 mV (seed 821) |
 
 In `model/spreads.csv` (parameter decks, four corners, seeds 1 to 20, schematic) the pre-trim
-offset at OUT has a sigma of 34 to 39 mV (4.3 to 5.0 mV at the input), inside the +-22 mV span,
-and the comparator threshold a sigma of 0.75 to 0.95 mV at OUT. The comparator did not change, and
+offset at OUT has a sigma of 26 to 29 mV (3.3 to 3.7 mV at the input), inside the +-22 mV span,
+and the comparator threshold a sigma of 0.98 to 1.19 mV at OUT. The comparator did not change, and
 its spread moves with the draw that added devices earlier in the netlist give every later device
-(1.05 to 1.26 mV on the previous netlist). The model carries no noise, so these yields bound the trim only.
+(0.75 to 0.95 mV on the previous netlist). The model carries no noise, so these yields bound the trim only.
 
 ## SAR layout flow
 
