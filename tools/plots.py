@@ -81,8 +81,9 @@ def new_figure():
 
 
 def add_footer(figure, text):
+    # the generator's name sits one line above the source, which runs the figure's whole width
     figure.text(0.01, 0.015, text, fontsize=7, color="0.35")
-    figure.text(0.99, 0.015, "made by tools/plots.py", fontsize=7, color="0.35", ha="right")
+    figure.text(0.99, 0.05, "made by tools/plots.py", fontsize=7, color="0.35", ha="right")
 
 
 def save(figure, path):
