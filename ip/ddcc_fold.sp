@@ -157,7 +157,7 @@ XPK25 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XPK26 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPK27 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPK28 Q2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
-XPG2 sum vcg Q2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, density of XNG
+XPG2 sum vcg Q2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, the density of XFG
 
 * pair device on Y3
 XPK30 Q3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
@@ -181,17 +181,17 @@ XPKx5 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XPKx6 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPKx7 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
 XPKx8 QX IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fold sink unit, 9 x 5 uA
-XPGx sum vcg QX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, density of XNG
+XPGx sum vcg QX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode, 25 uA, the density of XFG
 
 * summing mirror
 * XMN holds sum near OUTN, so XPG2 and XPGx see the same drain as XPG1 and XPG3. With sum on the
 * mirror diode it rode on VDD while OUTN sits on VSS, and the fold sinks, close to triode, turned
-* that into a differential current: about 1 mV/V of supply at X, 53 dB of rejection at tt.
+* that into a differential current: about 2 mV/V of supply at X, 53 dB of rejection at tt.
 XML ml mg VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 47 uA, regular Vt so XMLC keeps its VSD at ff_hot and the mirror stays balanced
 XMLC mg vbc ml VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ cascode, L=1 for ro
 XMR mr mg VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ matches XML
 XMRC OUTP vbc mr VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ matches XMLC
-XMN mg vbn sum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input cascode on the class-AB line, regular Vt puts sum within 20 mV of OUTN at tt and ff_hot
+XMN mg vbn sum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input cascode on the class-AB line, regular Vt puts sum within 20 mV of OUTN at tt and ff_hot; at ss_cold the mirror node sits at 0.44 V and XMN is in triode
 
 * floating class-AB control
 * The floating pfets and their replica sit in wells tied to their own sources. With the wells on
