@@ -1206,3 +1206,33 @@ mismatch anew, and a sigma from 16 seeds carries about 18 % of standard error, s
 raised the nominal drift at ss_cold and ss_hot from about 2.0 to 3.1 uV/C (0.47 mV over the range
 at ss_hot), because XMN is in triode there and the fold's two drains part again, and that moves
 the mean at both ss corners.
+
+Rows that the crossing corners found short
+------------------------------------------
+
+The first run of every bench at the two new corners, on the netlist before this work's changes,
+found two rows of other blocks short at ff_hot_1v62. ``dac_cascode_saturation`` read 10.4 mV,
+which the trim DAC note above mends. ``z_copy`` read 0.291 % and rose to 0.308 % once XMN and equal
+fold cascodes moved the output nodes. The class-AB replicas XONR and XOPR set the output units'
+idle current. At 13/16 of a unit (more idle) the Z copy erred 0.333 % at ff_hot_1v62 and 0.305 %
+at ss_hot, and at 15/16 (less idle) 0.288 % and 0.272 %, so the replicas are now 15/16 of a unit.
+That leaves ``classab_idle`` 3.73 uA at ss_cold and ``thd_margin`` -61.6 dBc at ff_hot_1v62
+(``zcopy``, ``op_amp`` and ``thd``, nominal, schematic folds, extracted ``ddcc_in``).
+
+An lvt summing mirror, tried for XMN's room at ss_cold, met ``psrr_1m`` at ff_hot_poly_high
+(40.05 dB) but put 7.2 to 7.7 mV of nominal offset drift over the range into the ff corners, as
+its cascode leaves saturation when hot, and it was not kept.
+
+Three fault patches that no longer applied
+------------------------------------------
+
+The new fold level removed XRL and the node ``rl`` that ``fold_replica_wide`` patched, and the
+class-AB replicas' new width moved the context of ``classab_wells_on_vdd``. Both were rebuilt from
+the current files and pass ``git apply --check``. ``fold_replica_wide`` now draws XNG 12 um wide
+instead of 1.2 um and still fails ``bandwidth`` at every corner. The header of
+``classab_wells_on_vdd`` named ``thd_margin`` although the fault has been aimed at
+``classab_idle`` since the operating-state work, and now names the row it fails (2.28 uA at
+ss_cold). A third form of the fold fault, the divider's top on the replica's feed node instead of
+the cascode's source, fails ``stack_saturation`` at ff_hot (9.7 mV) and ff_hot_poly_high (8.8
+mV). It cannot stand as a fault, because a fault must fail a row that passes without it, and that
+row already misses at ff_hot_1v62.
