@@ -87,8 +87,8 @@ make datasheet # the datasheet's results and yield tables from the same run
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 30.8 minutes, most of it in
-the kernelbridge sign-off run (1,487 s for its rows and 319 s for its eight faults), whose longest
+On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 32.3 minutes, most of it in
+the kernelbridge sign-off run (1,613 s for its rows and 283 s for its eight faults), whose longest
 benches are `offset_hold`, `thd`, `supply_sweep` and `cmrr` (seconds from each run log's start to its end).
 
 ## Ports
