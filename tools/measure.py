@@ -100,11 +100,18 @@ def run_startup(folder):
     print(f"settle_us = {max(last_exit(time, columns['v(out)'], 4e-3) - 1e-6, 0.0) * 1e6:.4f}")
 
 
-def run_thd(folder):
-    time, columns = read_wrdata(os.path.join(folder, "thd.dat"), ["v(out)"])
+def run_thd(folder, name="thd"):
+    time, columns = read_wrdata(os.path.join(folder, f"{name}.dat"), ["v(out)"])
     thd, fundamental = thd_dbc(time, columns["v(out)"], 100e3, 20e-6, 8)
+    amplitudes = harmonics(time, columns["v(out)"], 100e3, 20e-6, 8)
     print(f"thd_dbc = {thd:.3f}")
+    print(f"h2_dbc = {20 * math.log10(max(amplitudes[1], 1e-15) / fundamental):.3f}")
+    print(f"h3_dbc = {20 * math.log10(max(amplitudes[2], 1e-15) / fundamental):.3f}")
     print(f"out_vpp = {2 * fundamental:.4f}")
+
+
+def run_thd_shunt(folder):
+    run_thd(folder, "thd_shunt")
 
 
 def report_calibration(time, columns, enable):
@@ -211,7 +218,7 @@ def run_supply_sweep(folder):
 
 
 def main(argv):
-    runners = {"startup": run_startup, "thd": run_thd, "calibration": run_calibration, "function": run_function,
+    runners = {"startup": run_startup, "thd": run_thd, "thd_shunt": run_thd_shunt, "calibration": run_calibration, "function": run_function,
                "enable_after_ramp": run_enable_after_ramp, "supply_sweep": run_supply_sweep}
     if len(argv) != 2 or argv[1] not in runners:
         print(f"usage: measure.py {{{'|'.join(runners)}}}", file=sys.stderr)
