@@ -30,8 +30,8 @@ XRD2 VDD ed2 VDD sky130_fd_pr__res_high_po_1p41 l=340 $ matches XRD1
 XRT1 rs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica feed, three 5 uA units cover the divider and leave the cascode near its own current
 XRT2 rs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XRT1
 XRT3 rs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XRT1
-XRWa rw pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica well lift, copies XWI1a
-XRWb rw pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XRWa
+XRWa rw pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ replica well lift, copies XWI1a
+XRWb rw pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XRWa
 XRRW rw rs VSS sky130_fd_pr__res_high_po_1p41 l=128 $ copies XRW1
 XRWSa rs ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with XRWSb takes the whole lift current back out, so the replica current does not move with the lift
 XRWSb rs ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XRWSa
@@ -50,28 +50,33 @@ XNC2 vbc IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 XPC vbc vbc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sets vbc so XMR keeps 0.2 V and XMRC the rest at ff_hot
 
 * well lift
-* The lift current is (VDD - VSG)/R of a regular-Vt diode, so it is largest where the lvt |Vt| is
-* lowest (ff, 1.98 V) and smallest at ss_cold, where pair B's wells would otherwise run into VDD
-* while pair A's do not, and the two pairs' |Vt| would part.
-XLD pl pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular Vt, tracks VDD - |Vt|
-XRLD pl VSS VSS sky130_fd_pr__res_high_po_0p35 l=120 $ 5 uA at tt, 2.7 uA at ss_cold, 7.2 uA at ff_hot
-XWI1a W1 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies XLD, two units a well
-XWI1b W1 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
-XRW1 W1 S1 VSS sky130_fd_pr__res_high_po_1p41 l=128 $ 30 kOhm, lift 0.3 V at tt, 0.16 V at ss_cold, 0.43 V at ff_hot
+* The lift is set by the lvt threshold of the core's own units and by VDD, through a ratio of
+* like resistors only. XLD, a copy of 16 follower fingers, carries (VDD - VSG)/R(XLV) less VSG/R(XLB),
+* and each well gets the same current through 30 kOhm. A low |Vt| raises the lift, so the units and
+* their cascodes keep room with an input at -25 mV at the fast hot corners, where a lift from a
+* regular-Vt diode left them 10 mV and the gain moved 1.7 % with the driven input. A high |Vt| or a
+* low VDD lowers it, so pair B's lift sources keep their VSD under VDD. Lift at vcm = 0 (nominal,
+* schematic): 0.17 V at ss_cold, 0.34 V at ss_hot and tt, 0.42 V at ff_hot_1v62, 0.55 V at ff_hot.
+XLD pl pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 5 to 20 uA over the corners; follower fingers, wide so that its VSG moves with their |Vt| and little with its own current
+XLB VDD pl VSS sky130_fd_pr__res_high_po_1p41 l=460 $ 108 kOhm, takes VSG/R out of XLD, so a higher |Vt| lowers the lift: 0.34 V at ss_hot against 0.42 V at ff_hot_1v62
+XLV pl VSS VSS sky130_fd_pr__res_high_po_1p41 l=330 $ 77 kOhm, draws (VDD - VSG)/R: at ff and 125 C the lift is 0.13 V higher at 1.98 V than at 1.62 V
+XWI1a W1 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half of XLD, two a well: the well takes XLD's current; lvt and wide for a VDSAT that leaves pair B its lift at 1.62 V
+XWI1b W1 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a
+XRW1 W1 S1 VSS sky130_fd_pr__res_high_po_1p41 l=128 $ 30 kOhm, 0.17 to 0.55 V of lift over the corners
 XWS1a S1 ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes one of the two units back out of the shifter node
-XWI2a W2 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
-XWI2b W2 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XWI2a W2 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a
+XWI2b W2 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a
 XRW2 W2 S2 VSS sky130_fd_pr__res_high_po_1p41 l=128 $ matches XRW1
 XWS2a S2 ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWS1a
-XWI3a W3 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
-XWI3b W3 pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XWI3a W3 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a
+XWI3b W3 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a
 XRW3 W3 S3 VSS sky130_fd_pr__res_high_po_1p41 l=128 $ matches XRW1
 XWS3a S3 ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWS1a
-XWIxa WX pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
-XWIxb WX pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a
+XWIxa WX pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a
+XWIxb WX pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a
 XRWx WX SX VSS sky130_fd_pr__res_high_po_1p41 l=128 $ matches XRW1
 XWSxa SX ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWS1a
-XWR ps pl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XWI1a, feeds the sink diode
+XWR ps pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a, feeds the sink diode
 XWD ps ps VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink diode, matches XWS1a
 
 * well clamps

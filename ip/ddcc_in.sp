@@ -1,7 +1,7 @@
 * ddcc_in: the conveyor's matched core, the drawn cell
-* Every device hung from shifter node Sk sits in well Wk, which ddcc_fold holds about 0.3 V above Sk.
-* The body effect then lifts |Vt| by about 0.1 V at ff_hot, so a unit and its cascode fit between an
-* input at -25 mV and a fold node at 0.14 V.
+* Every device hung from shifter node Sk sits in well Wk, which ddcc_fold holds 0.17 to 0.55 V above
+* Sk, more where |Vt| is low. The body effect then raises |Vt| at the fast hot corners, so a unit and
+* its cascode fit between an input at -25 mV and a fold node at 0.14 V.
 * VDD reaches only the n-well ring that the layout draws around the p+ ring, so no device here uses it.
 .subckt ddcc_in Y1 Y2 Y3 X S1 S2 S3 SX W1 W2 W3 WX N1 N2 N3 NX Q1 Q2 Q3 QX VDD VSS
 
