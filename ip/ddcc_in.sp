@@ -1,5 +1,5 @@
 * ddcc_in: the conveyor's matched core, the drawn cell
-* Every device hung from shifter node Sk sits in well Wk, which ddcc_fold holds 0.17 to 0.55 V above
+* Every device hung from shifter node Sk sits in well Wk, which ddcc_fold holds 0.13 to 0.60 V above
 * Sk, more where |Vt| is low. The body effect then raises |Vt| at the fast hot corners, so a unit and
 * its cascode fit between an input at -25 mV and a fold node at 0.14 V.
 * VDD reaches only the n-well ring that the layout draws around the p+ ring, so no device here uses it.
