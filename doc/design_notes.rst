@@ -188,9 +188,10 @@ follow error at ss_cold with vcm = 0 rose to 1.47 %.
 
 The core as built keeps four wells, one for each shifter node Sk, holding the follower on Sk, the
 pair units fed from Sk and the cascodes of all three. ``ddcc_fold`` lifts each well above its Sk
-with a current into 60 kOhm. The current is (VDD - VSG)/R of a regular-Vt diode, so the lift
-follows the room that the corner has: 0.43 V at ff_hot, 0.30 V at tt and 0.16 V at ss_cold
-(``ddcc_gm`` operating point, vcm = 0, nominal, schematic). A unit's VSD is VSG(follower) less
+with a current into 60 kOhm. The current was then (VDD - VSG)/R of a regular-Vt diode, so the
+lift followed the room that the corner has: 0.43 V at ff_hot, 0.30 V at tt and 0.16 V at ss_cold
+(``ddcc_gm`` operating point, vcm = 0, nominal, schematic). The note on THD with the tone on one
+input gives the lift that replaced it. A unit's VSD is VSG(follower) less
 VSG(cascode), which the lift does not change, so the cascodes' W/L splits the room between unit and
 cascode. At 150/0.7 the units kept -2 mV at ff_hot, at 150/0.35 the cascodes kept -78 mV, and
 300/0.7 leaves 25 and 23 mV (``op_ddcc``, ff_hot, vcm = 0, nominal, schematic).
@@ -1236,3 +1237,68 @@ ss_cold). A third form of the fold fault, the divider's top on the replica's fee
 the cascode's source, fails ``stack_saturation`` at ff_hot (9.7 mV) and ff_hot_poly_high (8.8
 mV). It cannot stand as a fault, because a fault must fail a row that passes without it, and that
 row already misses at ff_hot_1v62.
+
+THD with the tone on one input
+------------------------------
+
+A low-side shunt holds one input at its grounded end while the other moves with the current, so
+the common mode moves by half the signal. The ``thd`` bench drives both inputs in antiphase about a
+fixed common mode and never saw this. A bench with the tone on INP and INN held at 26 mV
+(``thd_shunt``, INP from -24.4 to 76.4 mV) gave -52.1 dBc at ff_hot_1v62 and -54.9 dBc at ff_hot,
+almost all of it second harmonic, against -68.0 dBc at tt (nominal, extracted ``ddcc_in``).
+
+A DC sweep of INP with INN at 25 mV (ff_hot_1v62, nominal, schematic) put the incremental gain 1.7
+% lower at -25 mV than at 75 mV. Over that sweep the Y2 follower's VSG moved 1.6 mV, and with it
+the shifter node S2 against Y2. The cascode XFC2, whose gate is the input, kept only 10 mV over
+VDSAT at -25 mV, so its own VSG rose 12 mV as its drain room shrank. That moved the unit's drain,
+and the unit, 30 mV from its own knee with gds/gm of 0.11, turned the 12 mV into 1.6 mV of VSG.
+The pair units on Y2 do the same in the same direction, so the two add instead of cancelling. With
+antiphase drive each input reaches the bottom in turn, the compression is symmetric and the second
+harmonic cancels, which is why ``thd`` stayed near -62 dBc.
+
+Tried on the same sweep: the fold level 30 mV lower gave 1.3 % (the fold sinks went into triode);
+cascodes at 600/1.4 gave 1.2 % and took the units' room, since the longer cascode has the higher
+\|Vt\|; units at 40/4 gave 1.3 %; both together 1.0 %. A larger lift gave 1.26 % at 0.36 V and 0.55
+% at 0.48 V, because the body effect raises the units' \|Vt\| more than the cascodes', whose sources
+already sit lower. So the room was the lift's. The lift then came from a regular-Vt diode, whose
+threshold moves 24 mV between ss and ff at 125 C where the lvt units move 180 mV, and it fell with
+VDD: 0.27 V at ff_hot_1v62 against 0.29 V at ss_hot. Simply more of it would have put pair B's lift
+sources in triode at ss_cold and ss_hot, where they already were, and parted the two pairs.
+
+``ddcc_fold`` now takes the lift from XLD, an lvt diode of 16 follower fingers, carrying (VDD -
+VSG)/R(XLV) less VSG/R(XLB), with lvt lift sources of eight fingers, two a well. Only resistor
+ratios set it, so the poly corner cancels; a first form that added 10 uA from IB moved with the
+poly corner and lost the threshold term (0.34 V at ss_hot and 0.36 V at ff_hot_1v62). The lift at
+vcm = 0 (nominal, schematic) is 0.13 V at ss_cold, 0.34 V at ss_hot and tt, 0.44 V at ff_hot_1v62
+and 0.58 V at ff_hot. XLB and XLV at 108 and 77 kOhm gave 0.42 V at ff_hot_1v62; at 70 and 68
+kOhm the threshold term is larger and ss_hot is unchanged. Pair B's lift sources keep 30 mV over
+VDSAT at ss_hot and 52 mV at ff_hot_1v62 (scratch operating points, schematic, vcm = 0).
+
+With more room for the cascodes, the fold sinks became the least: 19.999 mV at ff_hot_1v62 (vcm =
+0.4) in the first full run, and ``psrr_100k`` at ff_hot_poly_high fell to 59.87 dB. With a
+fold-level ratio of 0.103 instead of 0.093 the sinks keep 23.4 mV there and ``psrr_100k`` reads
+60.1 dB, and with XLB and XLV at 70 and 68 kOhm as well 60.9 dB (scratch runs, nominal).
+
+Every device added to ``ddcc_fold`` draws the mismatch of every later device anew. On the new draw
+``gain_3sigma`` read 18.314 dB at ss_cold (seeds 1 to 16), where the last draw read 18.2999 dB; the
+gain's sigma there is 0.078 dB against 0.072 dB, within the 18 % standard error of 16 seeds. The
+better follow at the ff corners had raised their low end to 17.77 dB at ff_hot_1v62. R1's units are
+now 0.46 % longer than R2's, so R2/R1 is 7.96 and the estimate sits at 18.275 dB at ss_cold and
+17.742 dB at ff_hot_1v62 (``cmrr``, seeds 1 to 16, extracted ``ddcc_in``, scratch runs).
+
+With the lift on the lvt threshold the cascodes keep room at ff_hot_1v62, and two rows that stood
+as out of reach are met: ``stack_saturation`` reads 21.1 mV at worst (ff_hot_poly_high, the shifter
+loads) and 23.5 mV at ff_hot_1v62, and ``cmrr_crossings`` 66.1 dB at worst (ff_hot_1v62, vcm = 0,
+seeds 1 to 16), against 9.7 mV and 59.05 dB before. Their records stay in ``doc/records`` as the
+attempts that did not reach them. ``pair_match`` fell from 1.57 to 0.80 % at ff_hot_1v62 and stays
+out of reach (``signoff run signoff/kernelbridge.toml``, extracted ``ddcc_in``).
+
+``make spreads`` on this version puts the pre-trim offset's sigma at OUT at 36 to 43 mV, against
+26 to 29 mV before (schematic, seeds 1 to 20). ``offset_dc`` at tt on the schematic over seeds 1 to
+20 gives 4.97 mV rms at the input, against 3.61 mV on the version before; with every lift device
+and the lift sinks ten times larger it gives 4.94 mV, so the lift's own mismatch is not the cause.
+The old netlist with one extra resistor beside XRLD, which adds the same number of resistors as
+XLB and XLV, gave 3.85 mV, and its seed-by-seed offsets do not follow this version's, so it did
+not reproduce the new draw. The new draw and the new operating point were not separated. ``pretrim_offset`` is met (6.84 mV at
+worst over six seeds, extracted ``ddcc_in``), and ``make yield`` keeps every corner at 100 % within
+1.5 mV (worst 1.038 mV at ss_cold).

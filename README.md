@@ -5,7 +5,7 @@ current sensing in a motor-drive controller. It has 18 dB of fixed gain, at leas
 bandwidth and a 0.8 Vpp output centred on a 0.8 V reference, and it trims its own offset every
 time it is enabled. The core is a differential difference current conveyor (DDCC) whose PMOS input
 pairs are adaptively biased by folded flipped-voltage-follower level shifters, so the pairs'
-differential current stays linear in the input. The gain is R2/R1 of matched res_high_po units.
+differential current stays linear in the input. The gain is R2/R1 of res_high_po units of one width.
 A 6-bit current-steering DAC into the output stage's virtual ground removes the offset, and a
 StrongARM comparator with a SystemVerilog SAR finds the code at power-up.
 
@@ -47,22 +47,24 @@ at VREF, so OUT = VREF + (R2/R1)(INP - INN) - R2 I_trim.
 
 ## Results
 
-Every row of the specification and of the project, with its limit, typical and worst figure and
-the view it ran on, is in the datasheet's results table, which `make datasheet` fills from one
-`signoff run signoff/kernelbridge.toml`. The rows run at the specification's four corners and at
-two crossings where poly and MOS corners part (ff at 1.98 V and 125 C with high poly, ff at 1.62 V
-and 125 C with low poly). In the sign-off run of this version (extracted `ddcc_in` wherever the
-conveyor is in the bench) the amplifier has one operating state and keeps OUT within 50 mV of its
-value down to a supply of 1.35 V at ss_cold, and IBIAS sits at 0.43 V or more with 10 uA taken by
-an NMOS mirror. The gain over 16 seeds has a sigma of 0.054 to 0.071 dB, with its mean plus three
-sigma at 18.2999 dB at ss_cold, and THD is -61.6 dBc at worst (ff at 1.62 V). Supply rejection
-referred to the input is 60.1 dB or more at 100 kHz except at ss_cold (49.9 dB), and 38.4 dB at
-worst at 1 MHz. After a 0.4 V common-mode edge OUT is back within 4 mV in 97 ns or less. With the
-trim code held, the offset drifts 4.4 to 5.5 uV/C typically (median over seeds 1 to 16 at each
-corner) and 22.9 uV/C at three sigma (`offset_hold`, ff at 1.62 V), so a part should be calibrated
-again once its temperature has moved by 50 C (datasheet, Offset over temperature). The datasheet's
-table holds every other row's worst figure. `signoff run signoff/ddcc_in.toml` passes DRC and LVS
-of the drawn core (26,354 um2, with a p+ ring on VSS and an n-well ring on VDD) and its
+Every row of the specification and of the project, with its limit, typical and worst figure and the
+view it ran on, is in the datasheet's results table, which `make datasheet` fills from one `signoff
+run signoff/kernelbridge.toml`. The rows run at the specification's four corners and at two
+crossings where poly and MOS corners part (ff at 1.98 V and 125 C with high poly, ff at 1.62 V and
+125 C with low poly). In the sign-off run of this version (extracted `ddcc_in` wherever the conveyor
+is in the bench) the amplifier has one operating state and keeps OUT within 50 mV of its value down
+to a supply of 1.35 V at ss_cold, and IBIAS sits at 0.43 V or more with 10 uA taken by an NMOS
+mirror. The gain over 16 seeds has a sigma of 0.058 to 0.078 dB, with its mean plus three sigma at
+18.275 dB at ss_cold and its mean less three sigma at 17.742 dB (ff at 1.62 V). THD is -63.7 dBc at
+worst with the inputs driven in antiphase about a fixed common mode (ff at 1.98 V), and -57.1 dBc at
+worst with the tone on INP and INN held at 26 mV, as a low-side shunt drives them (ff at 1.62 V).
+Supply rejection referred to the input is 61.0 dB or more at 100 kHz except at ss_cold (50.1 dB),
+and 39.4 dB at worst at 1 MHz. After a 0.4 V common-mode edge OUT is back within 4 mV in 95 ns or
+less. With the trim code held, the offset drifts 3.6 to 4.7 uV/C typically (median over seeds 1 to
+16 at each corner) and 17.3 uV/C at three sigma (`offset_hold`, ff at 1.62 V), so a part should be
+calibrated again once its temperature has moved by 65 C (datasheet, Offset over temperature). The
+datasheet's table holds every other row's worst figure. `signoff run signoff/ddcc_in.toml` passes
+DRC and LVS of the drawn core (26,354 um2, with a p+ ring on VSS and an n-well ring on VDD) and its
 `pair_linearity` row.
 
 What is not met yet, and every part not built yet, is listed with its reason in
@@ -198,16 +200,17 @@ corner (about 16 minutes with its default of 6 jobs) and writes `model/spreads.c
 
 | corner | parameter sets | within 1.5 mV | worst residual |
 |---|---|---|---|
-| tt | 1000 | 1000 (100.0 %) | 0.892 mV (seed 768) |
-| ss_cold | 1000 | 1000 (100.0 %) | 1.095 mV (seed 721) |
-| ss_hot | 1000 | 1000 (100.0 %) | 1.059 mV (seed 25) |
-| ff_hot | 1000 | 1000 (100.0 %) | 0.942 mV (seed 821) |
+| tt | 1000 | 1000 (100.0 %) | 0.970 mV (seed 59) |
+| ss_cold | 1000 | 1000 (100.0 %) | 1.038 mV (seed 262) |
+| ss_hot | 1000 | 1000 (100.0 %) | 0.877 mV (seed 744) |
+| ff_hot | 1000 | 1000 (100.0 %) | 0.992 mV (seed 821) |
 
 In `model/spreads.csv` (parameter decks, four corners, seeds 1 to 20, schematic) the pre-trim
-offset at OUT has a sigma of 26 to 29 mV (3.3 to 3.7 mV at the input), inside the +-22 mV span,
-and the comparator threshold a sigma of 0.98 to 1.19 mV at OUT. The comparator did not change, and
-its spread moves with the draw that added devices earlier in the netlist give every later device
-(0.75 to 0.95 mV on the previous netlist). The model carries no noise, so these yields bound the trim only.
+offset at OUT has a sigma of 36 to 43 mV (4.5 to 5.4 mV at the input), inside the +-22 mV span,
+and the comparator threshold a sigma of 0.79 to 0.95 mV at OUT. Both moved with this version's
+well lift, which changed the draw that every later device gets (26 to 29 mV and 0.98 to 1.19 mV
+on the previous netlist; design notes, THD with the tone on one input). The model carries no
+noise, so these yields bound the trim only.
 
 ## SAR layout flow
 
