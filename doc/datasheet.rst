@@ -855,13 +855,13 @@ the same sign-off run as the table, and from ``model/yield.txt``.
 
 .. figure:: plots/gain.png
 
-   Gain against frequency at the four corners, vcm = 0.4 V (``ac``, nominal, extracted
+   Gain against frequency at the six corners, vcm = 0.4 V (``ac``, nominal, extracted
    ``ddcc_in``).
 
 .. figure:: plots/thd_spectrum.png
 
-   Output spectrum of the 100 kHz tone at 0.8 Vpp, tt and ss_cold, vcm = 0.4 V (``thd``, nominal,
-   extracted ``ddcc_in``).
+   Output spectrum of the 100 kHz tone at 0.8 Vpp with antiphase drive, tt and the worst corner
+   (ff_hot), vcm = 0.4 V (``thd``, nominal, extracted ``ddcc_in``).
 
 .. figure:: plots/calibration.png
 
