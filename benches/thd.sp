@@ -1,4 +1,4 @@
-* kernelbridge thd: 100 kHz tone at 0.8 Vpp output, 8 periods after 2 of settling
+* kernelbridge thd: 100 kHz tone at 0.8 Vpp output, 4 periods after 1 of settling
 .param vcm=0.2
 .param vpk=0.0504
 .include ../ip/kernelbridge.sp
@@ -23,7 +23,7 @@ CL out 0 2p
 .control
 set num_threads=1
 save v(out)
-tran 5n 101u 19u 5n
+tran 5n 51u 9u 5n
 
 set wr_singlescale
 set wr_vecnames

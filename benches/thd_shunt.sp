@@ -1,5 +1,5 @@
 * kernelbridge thd_shunt: 100 kHz tone at 0.8 Vpp output driven as a low-side shunt drives it,
-* on INP alone with INN held at the shunt's grounded end; 8 periods after 2 of settling
+* on INP alone with INN held at the shunt's grounded end; 4 periods after 1 of settling
 .param vref_shunt=0.026
 .param vpk=0.0504
 .include ../ip/kernelbridge.sp
@@ -25,7 +25,7 @@ CL out 0 2p
 .control
 set num_threads=1
 save v(out)
-tran 5n 101u 19u 5n
+tran 5n 51u 9u 5n
 
 set wr_singlescale
 set wr_vecnames

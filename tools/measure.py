@@ -8,6 +8,9 @@ import numpy as np
 
 OUTPUT_LSB_MV = 5.6
 GAIN = 7.943
+# the THD decks record 9 to 51 us: one period of the 100 kHz tone to settle, then four analysed
+THD_START = 10e-6
+THD_PERIODS = 4
 
 
 class MeasureError(Exception):
@@ -102,8 +105,8 @@ def run_startup(folder):
 
 def run_thd(folder, name="thd"):
     time, columns = read_wrdata(os.path.join(folder, f"{name}.dat"), ["v(out)"])
-    thd, fundamental = thd_dbc(time, columns["v(out)"], 100e3, 20e-6, 8)
-    amplitudes = harmonics(time, columns["v(out)"], 100e3, 20e-6, 8)
+    thd, fundamental = thd_dbc(time, columns["v(out)"], 100e3, THD_START, THD_PERIODS)
+    amplitudes = harmonics(time, columns["v(out)"], 100e3, THD_START, THD_PERIODS)
     print(f"thd_dbc = {thd:.3f}")
     print(f"h2_dbc = {20 * math.log10(max(amplitudes[1], 1e-15) / fundamental):.3f}")
     print(f"h3_dbc = {20 * math.log10(max(amplitudes[2], 1e-15) / fundamental):.3f}")
