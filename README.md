@@ -89,9 +89,11 @@ make datasheet # the datasheet's results and yield tables from the same run
 
 `make demo` prints the gain (`gain_db`), the trim code found (`code`) and the residual offset
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
-On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 32.3 minutes, most of it in
-the kernelbridge sign-off run (1,613 s for its rows and 283 s for its eight faults), whose longest
-benches are `offset_hold`, `thd`, `supply_sweep` and `cmrr` (seconds from each run log's start to its end).
+On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 32.3 minutes on the version
+before the `thd_shunt` bench and the new well lift. On this version a fresh-clone run was still in
+the kernelbridge rows after 43 minutes (`ddcc_in` had passed), against the 45 minutes that CI may
+take; its longest benches are `offset_hold`, `thd`, `supply_sweep`, `calibration`, `cmrr` and
+`thd_shunt` (seconds of simulation summed over each bench's runs).
 
 ## Ports
 
