@@ -91,8 +91,8 @@ make datasheet # the datasheet's results and yield tables from the same run
 referred to the input (`offset_mv`). `bash .ci/run` installs what is missing and runs `make test`.
 On a fresh clone with 8 cores and an empty HOME, `bash .ci/run` took 32.3 minutes on the version
 before the `thd_shunt` bench and the new well lift. On this version a fresh-clone run was still in
-the kernelbridge rows after 43 minutes (`ddcc_in` had passed), against the 45 minutes that CI may
-take; its longest benches are `offset_hold`, `thd`, `supply_sweep`, `calibration`, `cmrr` and
+the kernelbridge rows after 47.6 minutes (`ddcc_in` had passed), over the 45 minutes that CI may
+take, and was stopped there; its longest benches are `offset_hold`, `thd`, `supply_sweep`, `calibration`, `cmrr` and
 `thd_shunt` (seconds of simulation summed over each bench's runs).
 
 ## Ports
