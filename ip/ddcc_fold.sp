@@ -39,7 +39,7 @@ XRRF rs re VSS sky130_fd_pr__res_high_po_1p41 l=30 $ copies XRF1
 XRU rm VSS re rw sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ copies XF1, gate at VSS
 XRC VSS VSS rm rw sky130_fd_pr__pfet_01v8_lvt w=300 l=0.7 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.38 $ copies XFC1, its source sits at the cascode VSG
 XRK1 rm rv VSS sky130_fd_pr__res_high_po_1p41 l=312 $ upper leg, 72 kOhm
-XRK2 rv VSS VSS sky130_fd_pr__res_high_po_1p41 l=36 $ lower leg, ratio 0.103; with the well lift on the lvt threshold the cascodes have room at ff_hot_1v62, and 0.093 left the fold sinks 20 mV there and psrr_100k 59.9 dB at ff_hot_poly_high
+XRK2 rv VSS VSS sky130_fd_pr__res_high_po_1p41 l=36 $ lower leg, ratio 0.103: splits the room at ff_hot_1v62 between the fold sinks (23.5 mV) and the pair cascodes (32.6 mV), and the sinks' room keeps psrr_100k at ff_hot_poly_high
 XPV1 vcg pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 5 uA
 XNG vcg vcg rv VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 3.3 times the density of XFG, centres the ff_hot window
 XNK rv IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns XPV1's 5 uA, a fold sink unit at the fold level
@@ -59,7 +59,7 @@ XPC vbc vbc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.5
 * schematic): 0.13 V at ss_cold, 0.34 V at ss_hot and tt, 0.44 V at ff_hot_1v62, 0.58 V at ff_hot.
 XLD pl pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 5 to 20 uA over the corners; follower fingers, wide so that its VSG moves with their |Vt| and little with its own current
 XLB VDD pl VSS sky130_fd_pr__res_high_po_1p41 l=300 $ 70 kOhm, takes VSG/R out of XLD, so a higher |Vt| lowers the lift: 0.34 V at ss_hot against 0.44 V at ff_hot_1v62
-XLV pl VSS VSS sky130_fd_pr__res_high_po_1p41 l=290 $ 68 kOhm, draws (VDD - VSG)/R: at ff and 125 C the lift is 0.14 V higher at 1.98 V than at 1.62 V; the pair 108 and 77 kOhm gave 0.42 V at ff_hot_1v62
+XLV pl VSS VSS sky130_fd_pr__res_high_po_1p41 l=290 $ 68 kOhm, draws (VDD - VSG)/R: at ff and 125 C the lift is 0.14 V higher at 1.98 V than at 1.62 V
 XWI1a W1 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half of XLD, two a well: the well takes XLD's current; lvt and wide for a VDSAT that leaves pair B its lift at 1.62 V
 XWI1b W1 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches XWI1a
 XRW1 W1 S1 VSS sky130_fd_pr__res_high_po_1p41 l=128 $ 30 kOhm, 0.13 to 0.60 V of lift over the corners

@@ -61,7 +61,11 @@ def harmonics(time, value, frequency, start, periods, count=9):
 
 
 def thd_dbc(time, value, frequency, start, periods):
-    amplitudes = harmonics(time, value, frequency, start, periods)
+    return thd_of(harmonics(time, value, frequency, start, periods))
+
+
+def thd_of(amplitudes):
+    """THD in dBc and the fundamental of harmonic amplitudes 1..n."""
     if amplitudes[0] <= 0:
         raise MeasureError("no fundamental")
     distortion = sum(amplitude ** 2 for amplitude in amplitudes[1:])
@@ -105,8 +109,8 @@ def run_startup(folder):
 
 def run_thd(folder, name="thd"):
     time, columns = read_wrdata(os.path.join(folder, f"{name}.dat"), ["v(out)"])
-    thd, fundamental = thd_dbc(time, columns["v(out)"], 100e3, THD_START, THD_PERIODS)
     amplitudes = harmonics(time, columns["v(out)"], 100e3, THD_START, THD_PERIODS)
+    thd, fundamental = thd_of(amplitudes)
     print(f"thd_dbc = {thd:.3f}")
     print(f"h2_dbc = {20 * math.log10(max(amplitudes[1], 1e-15) / fundamental):.3f}")
     print(f"h3_dbc = {20 * math.log10(max(amplitudes[2], 1e-15) / fundamental):.3f}")

@@ -138,7 +138,7 @@ def harmonic_dbc(folder):
     """Harmonics 1 to 9 in dBc and the THD of the thd bench's record, as tools/measure.py finds them."""
     time, columns = measure.read_wrdata(os.path.join(folder, "thd.dat"), ["v(out)"])
     amplitudes = measure.harmonics(time, columns["v(out)"], TONE_HZ, measure.THD_START, measure.THD_PERIODS)
-    thd = measure.thd_dbc(time, columns["v(out)"], TONE_HZ, measure.THD_START, measure.THD_PERIODS)[0]
+    thd = measure.thd_of(amplitudes)[0]
     return [20 * math.log10(max(amplitude, 1e-15) / amplitudes[0]) for amplitude in amplitudes], thd
 
 
